@@ -1,0 +1,211 @@
+"""Measurements on ngspice results for the apus-mux benches."""
+
+import math
+import os
+import re
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, pairs):
+    """Read an ngspice wrdata file of real vectors: one (scale, value) pair of columns for each vector."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: not numeric ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * pairs:
+        raise MeasureError(f"{path}: expected {2 * pairs} columns and two rows at least, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    scale = data[:, 0]
+    for column in range(2, 2 * pairs, 2):
+        if not np.allclose(data[:, column], scale, rtol=1e-9, atol=0):
+            raise MeasureError(f"{path}: the vectors are on different grids")
+    return scale, [data[:, column + 1] for column in range(0, 2 * pairs, 2)]
+
+
+def band_rms(frequency, density, low, high):
+    """RMS over [low, high] of a noise density in units/sqrt(Hz), by trapezoids on its square."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if frequency.shape != power.shape or frequency.size < 2:
+        raise MeasureError("frequency and density must be vectors of one length, two points at least")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power))):
+        raise MeasureError("a frequency or density is not finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    if not 0 < low < high or frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"the sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+
+    # clip the sweep to the band, with interpolated edges
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate(([low], frequency[inside], [high]))
+    values = np.interp(grid, frequency, power)
+    return math.sqrt(np.trapezoid(values, grid))
+
+
+def resample_log(frequency, values, grid):
+    """Positive values given at frequency, interpolated in log-log onto grid, which they must cover."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if frequency.shape != values.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency and values must be vectors of one length, with frequency rising")
+    if np.any(values <= 0) or np.any(frequency <= 0) or np.any(grid <= 0):
+        raise MeasureError("log interpolation needs positive frequencies and values")
+    if grid[0] < frequency[0] * (1 - 1e-9) or grid[-1] > frequency[-1] * (1 + 1e-9):
+        raise MeasureError("the values do not cover the grid")
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(values)))
+
+
+def tone_amplitude(time, signal, frequency, start, stop):
+    """Amplitude of one tone, projected over a whole number of its periods from start to stop."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time and signal must be vectors of one length, with time rising")
+    periods = (stop - start) * frequency
+    if periods < 1 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"{start:g} to {stop:g} s is not a whole number of periods of {frequency:g} Hz")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the record {time[0]:g} to {time[-1]:g} s does not cover {start:g} to {stop:g} s")
+
+    # resample on a uniform grid, 200 points a period
+    count = int(round(periods)) * 200
+    grid = start + (stop - start) * np.arange(count) / count
+    values = np.interp(grid, time, signal)
+    values = values - values.mean()
+    phase = 2 * math.pi * frequency * grid
+    in_phase = 2 * np.mean(values * np.sin(phase))
+    quadrature = 2 * np.mean(values * np.cos(phase))
+    return math.hypot(in_phase, quadrature)
+
+
+def worst(figures):
+    """The name and value of the highest figure, for figures where higher is worse."""
+    if not figures:
+        raise MeasureError("no figures to choose from")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    name = max(figures, key=figures.get)
+    return name, figures[name]
+
+
+def settle_time(time, signal, tolerance):
+    """Time from the start of the record until the signal stays within tolerance of its final value."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 10 or np.any(np.diff(time) < 0):
+        raise MeasureError("time and signal must be vectors of one length, ten points at least, with time rising")
+    final = signal[-1]
+    if final == 0 or not np.all(np.isfinite(signal)):
+        raise MeasureError("the final value is zero or a value is not finite")
+    error = np.abs(signal / final - 1)
+
+    # the last tenth of the record must be still, or there is no final value
+    tail = time >= time[0] + 0.9 * (time[-1] - time[0])
+    if np.max(error[tail]) > tolerance / 5:
+        raise MeasureError("the signal has not settled by the end of the record")
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+
+    # interpolate the crossing after the last sample outside
+    t0, t1, e0, e1 = time[last], time[last + 1], error[last], error[last + 1]
+    return t0 + (t1 - t0) * (e0 - tolerance) / (e0 - e1) - time[0]
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def figures_from_log(text, names):
+    """The values printed as 'name = number' in an ngspice log, for every name asked."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{match.group(1)}: '{match.group(2)}' is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"not in the log: {', '.join(missing)}")
+    return found
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise MeasureError("SIGNOFF_DIR is not set to a folder")
+    return folder
+
+
+def least(figures):
+    """The name and value of the lowest figure, for figures where lower is worse."""
+    name, value = worst({key: -value for key, value in figures.items()})
+    return name, -value
+
+
+def tian_loop_gain(v_input, v_return, i_input):
+    """Loop gain from a Tian probe at a break between the amplifier input and the return side.
+
+    The voltage run gives v_input and v_return (v_input = v_return + injection). The current run
+    injects 1 A into the joined node and gives i_input, the part of it that flows into the amplifier input.
+    """
+    v_input, v_return, i_input = (np.asarray(x, dtype=complex) for x in (v_input, v_return, i_input))
+    if not v_input.shape == v_return.shape == i_input.shape:
+        raise MeasureError("the probe's vectors differ in length")
+    if np.any(v_input == 0) or np.any(i_input == 0):
+        raise MeasureError("the probe's amplifier side carries no signal")
+    voltage_ratio = -v_return / v_input
+    current_ratio = (1 - i_input) / i_input
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def margins(frequency, loop_gain):
+    """Unity-gain frequency, phase margin in degrees and gain margin in dB of a negative-feedback loop.
+
+    The phase is counted in (-360, 0] at the crossover, so a lead of whole turns picked up below it (a
+    second loop that the probe does not open can add one) does not count as margin. The gain margin is
+    None where the phase never reaches -180 degrees above the crossover.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.shape != loop_gain.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency and loop gain must be vectors of one length, with frequency rising")
+    magnitude = np.abs(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below 1 at the start of the sweep")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls to 1 in the sweep")
+
+    # first crossing of 1, interpolated in log frequency and log magnitude
+    k = below[0]
+    position = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    log_f = np.log(frequency[k - 1]) + position * (np.log(frequency[k]) - np.log(frequency[k - 1]))
+    crossover = float(np.exp(log_f))
+    phase_at = phase[k - 1] + position * (phase[k] - phase[k - 1])
+    turns = np.ceil(phase_at / 360.0)
+    phase = phase - 360.0 * turns
+    phase_margin = 180.0 + phase_at - 360.0 * turns
+
+    # first phase crossing of -180 degrees above the crossover
+    gain_margin = None
+    beyond = np.nonzero((phase <= -180.0) & (frequency > crossover))[0]
+    if beyond.size:
+        j = beyond[0]
+        share = (phase[j - 1] + 180.0) / (phase[j - 1] - phase[j])
+        gain_db = 20 * np.log10(magnitude[j - 1]) + share * 20 * np.log10(magnitude[j] / magnitude[j - 1])
+        gain_margin = float(-gain_db)
+    return crossover, float(phase_margin), gain_margin

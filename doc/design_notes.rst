@@ -1,0 +1,111 @@
+Design notes
+============
+
+Each entry is a failure met while the channel was built, with its cause and its fix. Figures are from
+schematic runs at the corner named, with the deck that made them.
+
+Site
+----
+
+**Gate-referred site noise stayed high when the follower grew.** The first site (follower w=50 l=4,
+current source w=10 l=4) gave about 3.6 uVrms a site in the whole channel at tt (``noise`` breakdown),
+and doubling the follower's area barely helped. Cause: the follower's gate-to-source capacitance
+bootstraps the gate against the electrode's 2.57 pF, so every noise current at the site output is
+referred through gm x 2.57 pF/(C_gs + 2.57 pF). Larger followers add C_gs as fast as they cut 1/f noise.
+Fix: follower w=140 l=2, near the optimum where C_gs approaches the electrode capacitance, and a long,
+strongly inverted current source (w=20 l=16), which gave 2.8 uVrms a site in a one-site deck with the
+electrode's capacitance at tt, 2.6 at ss_cold and 3.0 at ff_hot.
+
+LNA
+---
+
+**gp and gn were pulled to 0.13 V and 0.01 V.** Cause: the settle switches' junctions to a VSS bulk leaked
+about 1.7 fA at tt, more than the TOhm pseudo-resistors return. Fix: both switches sit in an isolated
+p-well (deep n-well) tied to vcm_lna.
+
+**The closed-loop upper corner was only 31 kHz at tt.** Cause: a 2.95 pF Miller capacitor. Fix: 1.76 pF.
+
+**The mirror's 1/f noise dominated (11.9 uVrms referred to the LNA input).** Cause: an undegenerated
+nfet_01v8 mirror with a gm close to the pair's. Fix: about 0.1 V of res_high_po source degeneration.
+
+**The pair went into triode at ff_hot** (40 mV offset, 15.6 uVrms). Cause: the degenerated nfet_01v8
+mirror sat at 0.77 V, while ts is only 0.32 V above the gates at ff_hot. Fix: an nfet_01v8_lvt mirror.
+
+**The phase margin with settle high was 58.5 degrees at ff_hot.** Cause: a 9 kOhm nulling resistor left the
+right-half-plane zero too low once gn is shorted to out and the loop crosses over near 5 MHz. Fix: about
+30 kOhm (38 kOhm pulled ss_cold under 60 degrees).
+
+**THD reached 0.6 % at 100 mV and the lower corner 7.8 Hz at ff_hot.** Cause: the gn switch's p-well was
+first tied to out, which put a junction across C2. Fix: that p-well goes to vcm_lna too.
+
+**At ss_cold the operating point fell back to a transient one** with abstol 1e-17. Fix: the block decks use
+itl1=500 and nodesets. With gmin 1e-15 it still failed to converge at ss_cold.
+
+Low-pass filter
+---------------
+
+**The gain at 1 kHz was -0.27 dB.** Cause: the first OTA's input capacitance and a 20 fF wire estimate at x
+divided the 1.76 pF coupling capacitor. Fix: a w=4 l=2 pair and 10 fF, giving -0.18 dB.
+
+**The f0 spread from ff_hot to ss_cold was 1.336, wider than the 12/9 window of the block.** Cause: the pair's
+slope factor moves with the corner, so gm does not follow 1/R exactly. Fix: pairs deeper in weak
+inversion (w=4 l=2 and w=8 l=2), which brought the ratio to 1.317.
+
+**f0 was off by 1 % with default tolerances.** Cause: at tens of nA the 1 pA abstol lets the pair currents
+disagree with their tails. Fix: the ``lpf`` deck sets abstol=1e-15, reltol=1e-5 and vntol=1e-9.
+
+**A settle switch with its well on VDD, or an nfet on VSS, would bias a junction beside the TOhm
+pseudo-resistor at x.** Fix: a pfet_01v8_lvt switch with its n-well on vcm, so no junction at x is biased.
+
+Bias
+----
+
+**A pull-up of l=50 had no model.** The kit's pfet bins stop at l=20, and ngspice reported that it could not
+find a valid model name. Fix: four l=20 devices in series.
+
+**The start-up device leaked 33 nA at ff_hot**, which pushed vbf to 74 nA. Cause: one l=20 pull-up beat the
+sense device, so the start-up node sat at 0.44 V. Fix: four pull-ups in series, a w=20 l=1 sense device and a
+w=0.42 l=4 start-up device, which leaks 0.86 pA once up.
+
+**Scaled mirror devices missed their ratio** (a w=0.8 copy of a w=4 pfet gave 136 nA for 63 nA, and a w=2.5
+diode gave a ratio of 3.1 for 4). Cause: the devices land in other width bins of the kit's model. Fix: equal
+copies and diodes kept in their consumer's bin (w=7.5 l=4 for the w=10 l=4 LNA units, w=15 l=16 for the
+sites' w=20 l=16 sources).
+
+**A current proportional to T/R alone moved vb by +31 % at ff_hot and put vcm out of its window.** Fix: vb,
+vbt, vbo, vcm and vcm_lna take a second current, Vgs over a poly resistor, derived from the beta multiplier.
+Only vbf keeps the T/R current, which the filter's gm needs.
+
+**vcm followed VDD at -24.7 dB at ss_cold.** Cause: DIBL of the multiplier's nfets (their drains follow VDD)
+and an lvt mirror near triode. Fix: l=4 multiplier devices and self-cascoded lvt mirrors.
+
+**The Vgs-over-R follower loop rang** after a 10 mV supply step. Fix: 0.45 pF of MIM at its dominant node.
+
+Benches
+-------
+
+**A parameter named site stopped every small-signal deck** (undefined parameter). Cause: ngspice read the
+name against the subcircuit ``site``. Fix: the parameter is called ``selected``.
+
+**The noise bench's gate transfer and its noise spectrum fell on different grids.** Cause: ngspice spaces the
+points of ``ac dec`` and ``noise dec`` a little differently for the same arguments. Fix: the post script
+interpolates the transfer onto the noise grid in log-log, and refuses a transfer that does not cover it.
+
+**The loop bench gave a phase margin of 459 degrees with settle high.** Cause: with settle high a second,
+positive loop ran from the LNA output through the filter's coupling capacitor and settle switch to vcm, and
+on through the bias's shared resistor string to vcm_lna and gp. The probe does not open it, and it put a
+right-half-plane pole near 10 Hz into the measured loop gain, so the unwrapped phase gained a whole turn
+below the crossover. Fix: vcm and vcm_lna come from separate branches of the bias, which removes the loop
+(the settle-high margin is then 97 degrees at ff_hot, ``loop``). The margin is also counted with the phase
+in (-360, 0] at the crossover, so a lead of whole turns can never read as margin.
+
+Simulator
+---------
+
+**At ss_cold with gmin 1e-15 the channel's operating point does not converge.** ngspice falls back to a
+transient operating point with gp, gn and the filter input 0.72 to 0.76 V off their common modes, and the
+decks' operating-point check stops the run with an error, as intended. At tt and ff_hot, gmin 1e-15 against
+the default 1e-12 moved the gain by under 0.002 dB, f_high by under 0.03 %, and the band noise by under
+0.01 uVrms, while f_low moved from 0.83 to 0.014 Hz (tt) and from 2.4 to 1.5 Hz (ff_hot), because gmin
+sits beside the pseudo-resistors (``ac`` and ``noise`` decks with the corner header and ``.option gmin``,
+run once outside CI). The committed decks keep the default gmin.

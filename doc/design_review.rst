@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed by reading, before any circuit was drawn, by reviewers who had only the
+specification and the plan. Each finding below is a failing case that was worked through by hand. The
+plan carries every fix. The last column names the bench or run that covers the case, and says so where
+that bench does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A settle switch across the reference-side C2 pulls gp to VSS on every settle pulse. gp then
+       recovers through its pseudo-resistor in about 2 s, so the channel is dead after each site change.
+     - Serious
+     - The gp switch and pseudo-resistor go to vcm_lna. The gn switch stays across C2 (gn to out).
+     - ``channel`` (site change with break, make and settle, gain measured after it, and
+       ``settle_offset_mv`` 10 us after settle falls)
+   * - S2
+     - Reset released at the end of a 10 us supply ramp and a request at 11 us let settle fall at 16 us,
+       while the bias can take up to 100 us at ss_cold. The sites then move by their Vsg with settle open
+       and the LNA saturates for seconds. SETTLE of 50 cycles left no margin on the 5 us needed.
+     - Serious
+     - After reset the controller holds settle high and ignores requests for 1200 cycles (120 us).
+       SETTLE (default 60) counts from the make.
+     - ``ctrl`` bench, which asserts both rules. The controller is not built yet and is listed in
+       ``signoff/pending``.
+   * - S3
+     - With a pfet_01v8 input pair the LPF would sit at 0.36 V at ss_cold, so its nfet MOS capacitors
+       would be below threshold, nonlinear, and f_high would be luck.
+     - Serious
+     - pfet_01v8_lvt in the LNA pair, the transmission gates and the OTA loads. The LPF is AC-coupled
+       into its own vcm (about 1.1 V) with NMOS-input OTAs, and its MOS capacitors sit at least 0.4 V
+       above threshold.
+     - ``ac`` (f_high at every corner), the ``lpf`` block bench (row ``lpf_cap_overdrive``), the crossings
+   * - M1
+     - The f_high spread assumed that the oxide corner moves the MOS capacitance. The kit scales only the
+       overlap capacitance.
+     - Minor
+     - The filter's gm tracks 1/R of the bias, so f_high spreads as res_high_po with its temperature
+       coefficient, 0.871 to 1.122 of typical.
+     - ``ac`` at every corner and the crossings
+   * - M2
+     - A transmission gate passes the site level (near 1.1 V at ss_cold) through one device, where the
+       nfet is off and a pfet_01v8 barely conducts. R_on could reach 28 kOhm (2.2 uVrms).
+     - Minor
+     - pfet_01v8_lvt in the gates, sized for at most 1.4 kOhm at both extreme corners.
+     - ``noise`` at every corner
+   * - M3
+     - The pseudo-resistor noise line counted one site and left out the LNA's two pseudo-resistors.
+     - Minor
+     - Site pseudo-resistors at least 400 GOhm and LNA ones at least 1 TOhm at ff_hot, each in the budget.
+     - ``noise`` at ff_hot
+   * - M4
+     - The simulator's 1 pS gmin sets the DC level of the pseudo-resistor-biased nodes, and a failed
+       operating point silently becomes a transient one.
+     - Minor
+     - Every deck checks gp, gn and the LPF input against their common modes and stops with an error
+       beyond 20 mV. The pseudo-resistor benches are run once at gmin 1e-15.
+     - The operating-point check in every deck. The gmin run is recorded in the design notes.
+   * - M5
+     - settle does not clear an overload held on a site gate. The gate relaxes through its
+       pseudo-resistor in 0.5 s to 27 s.
+     - Minor
+     - No claim that settle recovers an overload. The datasheet states the recovery time.
+     - A 0.3 V electrode step run once outside CI. Not run yet, listed in ``signoff/pending``.
+   * - M6
+     - The flow rows judged setup only at the slow corner and hold only at the fast one.
+     - Minor
+     - The flow script prints each figure as the worse of both corners.
+     - ``flow``, not built yet and listed in ``signoff/pending``
+   * - M7
+     - The electrode-coupling line was optimistic (2.57/(2.57 + 0.15) is -0.49 dB).
+     - Minor
+     - At most 0.12 pF on the site gate.
+     - ``ac`` and ``channel`` gain at every corner
+   * - R1
+     - The loop was checked only with settle low. With settle high gn is shorted to out, the feedback
+       factor is near 1 and the loop crosses over about 100 times higher, with C1 and the follower's
+       output resistance on the output.
+     - Serious
+     - ``loop`` opens the loop in both states, with the selected site and C1 connected, and prints the
+       lower margin as ``pm_deg``. The second stage is sized for the settle state.
+     - ``loop`` at every corner (``lna_phase_margin``, and ``lna_phase_margin_settle`` for the settle-high
+       state alone)
+   * - R2
+     - The handshake of ``go`` and ``busy`` was undefined while the controller ignores requests. A request
+       made while busy was low during the start-up wait would be lost, and a request during a settle
+       time could restart the change or be dropped.
+     - Serious
+     - busy is high whenever go is ignored: for the 1200 cycles after reset and through each change.
+       go is a one-cycle pulse, accepted only while busy is low.
+     - ``ctrl`` bench, with both cases. The controller is not built yet and is listed in
+       ``signoff/pending``.

@@ -1,0 +1,93 @@
+# apus-mux
+
+apus-mux is an eight-site multiplexed recording channel for a neural-interface chip in SKY130 (sky130A,
+1.8 V devices). It amplifies extracellular action potentials of about 10 uVrms, picked up by capacitively
+coupled electrodes, by 40 dB into a 300 Hz to 10 kHz band, and runs from 1.62 to 1.98 V between 0 and 70 C.
+Each site is a pfet source follower whose gate is the electrode plate. A blind reference site of the same
+design, coupled to the bath by 2.57 pF, makes the channel pseudo-differential, so a disturbance on the
+supply or the bias reaches both LNA inputs alike and is rejected.
+
+```
+ electrode k                        nine sites, all biased      core                          lna                        lpf
+ vin-R_E-C_D-C_H-C_T--ek--[site k]--ok--TG k--+                       C1   +--C2, Rpr, settle--+
+                                  ...         +--mo------------------||--gn-+--[-  two-stage   ]-+--outl--||--[gm-C, 10 kHz]--out
+ bath--||--gref--[site ref]--oref--TG on------mr---------------------||--gp-+--[+  Miller OTA ]     C_ac  Rpr to vcm
+       Cref 2.57 pF MIM                                               C1   +--C2 to VSS, Rpr and settle to vcm_lna
+ bias: beta multiplier with start-up, feeding vb, vbt, vbo, vbf, vcm_lna and vcm
+```
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| e0 to e7 | analog in | electrode plates, each the gate of its site's follower |
+| bath | analog in | bath (reference electrode), the bottom of the reference site's 2.57 pF |
+| sel0 to sel7 | digital in | one-hot site select, break before make |
+| settle | digital in | high at power-up and through each site change, at least 6 us after the make |
+| out | analog out | channel output, resting at vcm, at most 1 pF of load |
+| vcm | analog out | output common mode (about 1.1 V) |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+## Results
+
+Every figure below comes from `signoff run signoff/apus_mux.toml` on the schematics (no layout is drawn
+yet), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high) and ff_hot (ff, 1.98 V, 70 C,
+R and C low). The worst corner is given, with the range over the three corners.
+
+| figure | bench | limit | worst (corner) | range |
+|---|---|---|---|---|
+| gain at 1 kHz, whole channel in transient | `channel` | 38 to 42 dB | 40.50 dB (ff_hot) | 40.22 to 40.50 |
+| gain from the electrode source at 1 kHz | `ac` | 38 to 42 dB | 40.49 dB (ff_hot) | 40.22 to 40.49 |
+| upper -3 dB frequency | `ac` | 8 to 13 kHz | 9.02 kHz (ss_cold) | 9.02 to 11.37 |
+| lower -3 dB frequency | `ac` | at most 150 Hz | 2.4 Hz (ff_hot) | 0.71 to 2.4 |
+| noise at the site gate, 300 Hz to 5 kHz | `noise` | at most 8 uVrms | 5.29 uVrms (ff_hot) | 4.75 to 5.29 |
+| noise at the site gate, 1 to 300 Hz (stretch) | `noise` | at most 12 uVrms | 6.00 uVrms (ff_hot) | 5.45 to 6.00 |
+| supply rejection at 1 kHz | `psrr` | at least 40 dB (stretch 55) | 66.7 dB (ss_cold) | 66.7 to 87.2 |
+| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 81.9 dB | 81.9 to 102.0 |
+| crosstalk from an unselected site at 1 kHz | `xtalk` | at most -60 dB | -122.5 dB (tt) | -122.6 to -122.5 |
+| supply current at tt | `idd` | at most 170 uA | 65.2 uA | |
+| LNA phase margin, lower of settle low and high | `loop` | at least 60 degrees | 94.8 degrees (ff_hot) | 94.8 to 95.2 |
+| LNA phase margin with settle high | `loop` | at least 60 degrees | 96.9 degrees (ff_hot) | 96.9 to 100.7 |
+| LPF capacitors' gate voltage above threshold | `lpf` | at least 0.4 V | 0.57 V (ff_hot) | 0.57 to 0.59 |
+| bias start-up from a 10 us supply ramp | `startup` | at most 100 us | 11.0 us (ss_cold) | 8.0 to 11.0 |
+
+The same run prints figures that no row judges. The electrode-referred noise from 300 Hz to 5 kHz, with
+the electrolyte's noise, is 5.64 to 6.29 uVrms. The LNA output is 1.3 to 5.6 mV from vcm_lna 10 us after
+settle falls (`channel`). The time-domain leak of site 4's tone while site 5 is selected is -68.8 to -86.8 dB
+(`channel`), far above the -122 dB of the small-signal `xtalk` bench, and is taken as the accuracy of a
+12 ms transient rather than as crosstalk. With a 1 ms supply ramp the bias is within 5 % after 628 to 790 us,
+while the ramp itself takes 1 ms (`startup`). The LNA crosses over at 46 to 51 kHz with settle low and at
+6.8 to 8.9 MHz with settle high (`loop`). The filter alone has f0 of 9.29 to 11.73 kHz and Q of 0.706 to
+0.710 (`lpf`, with the bias cell). The crossings of the corners, run once outside CI, are in
+`doc/crossings.rst`.
+
+## Using it
+
+`make test` is what CI runs: the project's own tests, then `signoff run` whole on every configuration in
+`signoff/`, then the list of open items in `signoff/pending`. `make sim` runs the main job, the `channel`
+bench at tt, and prints its figures. `signoff sim signoff/apus_mux.toml BENCH --corner CORNER` runs one bench
+at one corner while you design.
+
+The project needs ngspice 45, Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the
+Python packages), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges the
+project. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+every failure is on the pending list, and `SIGNOFF FAIL` means that something failed outside it.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | one SPICE file a cell: `site`, `core`, `lna`, `lpf`, `bias`, and the top `apus_mux`, which only connects them |
+| `benches/` | ngspice decks, the electrode model and the post scripts that turn their records into figures |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code |
+| `doc/` | the design review, the design notes and the crossings |
+
+## Select controller
+
+The controller `apus_ctrl` is not built yet. It must follow these rules, which its bench will check.
+After reset it holds every select low and settle high, and it ignores requests for 1200 cycles of its
+10 MHz clock, which covers the bias start-up. A request is a one-cycle pulse on `go` with the site on
+`addr[2:0]`, and it is accepted only while `busy` is low. `busy` is high whenever a request would be
+ignored: for the 1200 cycles after reset and from an accepted request until settle falls. A change breaks
+for one cycle, makes the new select and holds settle for SETTLE cycles (default 60) counted from the make.
