@@ -2,7 +2,6 @@
 
 import math
 import os
-import sys
 
 import measure
 
@@ -25,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    measure.report(main)

@@ -1,7 +1,6 @@
 """Loop margins of the LNA in both states, from the loop bench's Tian probe records."""
 
 import os
-import sys
 
 import measure
 
@@ -35,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    measure.report(main)

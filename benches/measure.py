@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -140,6 +141,15 @@ def figures_from_log(text, names):
     if missing:
         raise MeasureError(f"not in the log: {', '.join(missing)}")
     return found
+
+
+def report(main):
+    """Run a post script's main, and turn a measurement error into an Error line and a failed exit."""
+    try:
+        main()
+    except (MeasureError, OSError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)
 
 
 def run_folder():

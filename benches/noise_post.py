@@ -1,7 +1,6 @@
 """Band noise of the noise bench, referred to the site gate and to the electrode source."""
 
 import os
-import sys
 
 import measure
 
@@ -27,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    measure.report(main)

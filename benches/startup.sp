@@ -18,9 +18,19 @@ vds6 ds6 0 0
 vds7 ds7 0 0
 
 .control
-save xdut.xbias.sr
+* There is no operating point to check here, so check the common modes at the end of the ramp's record.
+save xdut.xbias.sr xdut.gp xdut.gn xdut.vcm_lna xdut.xlpf.x vcm
 tran 0.1u 300u uic
 wrdata startup_fast.dat v(xdut.xbias.sr)
+let off_gp = v(xdut.gp) - v(xdut.vcm_lna)
+let off_gn = v(xdut.gn) - v(xdut.vcm_lna)
+let off_lpf = v(xdut.xlpf.x) - v(vcm)
+meas tran dev_gp find off_gp at=300u
+meas tran dev_gn find off_gn at=300u
+meas tran dev_lpf find off_lpf at=300u
+if abs(dev_gp) > 0.02 | abs(dev_gn) > 0.02 | abs(dev_lpf) > 0.02
+  echo "Error: gp, gn or the LPF input is more than 20 mV off its common mode after start-up"
+end
 
 alterparam ramp=1m
 reset

@@ -1,7 +1,6 @@
 """Start-up time of the bias, from the startup bench's records of its reference current."""
 
 import os
-import sys
 
 import measure
 
@@ -16,8 +15,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    measure.report(main)

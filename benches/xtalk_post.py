@@ -1,7 +1,6 @@
 """Worst crosstalk of the seven unselected sites, from the xtalk bench's log."""
 
 import os
-import sys
 
 import measure
 
@@ -19,8 +18,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, OSError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    measure.report(main)

@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the channel was built, with its cause and its fix. Figures are from
-schematic runs at the corner named, with the deck that made them.
+Each entry is a failure met while the channel was built, with its cause and its fix. Every figure comes from
+a schematic simulation at the corner named. Figures in the site, LNA, low-pass and bias entries come from
+block testbenches run while those cells were designed, which are not kept in the project. The others name
+the project's bench that made them.
 
 Site
 ----
@@ -13,8 +15,8 @@ and doubling the follower's area barely helped. Cause: the follower's gate-to-so
 bootstraps the gate against the electrode's 2.57 pF, so every noise current at the site output is
 referred through gm x 2.57 pF/(C_gs + 2.57 pF). Larger followers add C_gs as fast as they cut 1/f noise.
 Fix: follower w=140 l=2, near the optimum where C_gs approaches the electrode capacitance, and a long,
-strongly inverted current source (w=20 l=16), which gave 2.8 uVrms a site in a one-site deck with the
-electrode's capacitance at tt, 2.6 at ss_cold and 3.0 at ff_hot.
+strongly inverted current source (w=20 l=16), which gave 2.8 uVrms a site in a one-site block testbench
+with the electrode's capacitance at tt, 2.6 at ss_cold and 3.0 at ff_hot.
 
 LNA
 ---
