@@ -34,6 +34,9 @@ xrp2 vcm_lna midp midp midp sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 p
 * puts its junction across C2, which limits that path to 0.4 TOhm and distorts at ff_hot.
 xsn gn settle out vcm_lna sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xsp gp settle vcm_lna vcm_lna sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* Tie their deep n-well to vcm_lna too, not to VDD, so the well junction carries no bias and no supply.
+* Only the deep n-well's junction to the substrate remains, about 7 x 6 um.
+xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26
 
 * tail, two bias units (8 uA, 4 uA a side)
 xt1 ts vbt VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
