@@ -53,7 +53,7 @@ its row at every crossing, and no block stopped working.
      - 70.7
      - 71.8
    * - worst of 20 mismatch samples, dB (``psrr``)
-     - 68.5
+     - 68.2
      - 70.8
      -
      -
@@ -73,10 +73,10 @@ its row at every crossing, and no block stopped working.
      - 95.1
      - 94.7
    * - phase margin with settle high, degrees (``loop``)
-     - 103.7
-     - 96.1
-     - 104.6
-     - 95.9
+     - 103.9
+     - 96.2
+     - 104.8
+     - 96.0
    * - bias start-up, us (``startup``)
      - 10.4
      - 9.4

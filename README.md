@@ -37,23 +37,23 @@ R and C low). The worst corner is given, with the range over the three corners.
 | figure | bench | limit | worst (corner) | range |
 |---|---|---|---|---|
 | gain at 1 kHz, whole channel in transient | `channel` | 38 to 42 dB | 40.50 dB (ff_hot) | 40.22 to 40.50 |
-| gain from the electrode source at 1 kHz | `ac` | 38 to 42 dB | 40.49 dB (ff_hot) | 40.22 to 40.49 |
+| gain from the electrode source at 1 kHz | `ac` | 38 to 42 dB | 40.50 dB (ff_hot) | 40.22 to 40.50 |
 | upper -3 dB frequency | `ac` | 8 to 13 kHz | 9.02 kHz (ss_cold) | 9.02 to 11.37 |
 | lower -3 dB frequency | `ac` | at most 150 Hz | 2.4 Hz (ff_hot) | 0.71 to 2.4 |
 | noise at the site gate, 300 Hz to 5 kHz | `noise` | at most 8 uVrms | 5.29 uVrms (ff_hot) | 4.75 to 5.29 |
 | noise at the site gate, 1 to 300 Hz (stretch) | `noise` | at most 12 uVrms | 6.00 uVrms (ff_hot) | 5.45 to 6.00 |
 | supply rejection at 1 kHz | `psrr` | at least 40 dB (stretch 55) | 66.7 dB (ss_cold) | 66.7 to 87.2 |
-| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 81.9 dB | 81.9 to 102.0 |
+| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 81.6 dB | 81.6 to 96.9 |
 | crosstalk from an unselected site at 1 kHz | `xtalk` | at most -60 dB | -122.5 dB (tt) | -122.6 to -122.5 |
 | supply current at tt | `idd` | at most 170 uA | 65.2 uA | |
 | LNA phase margin, lower of settle low and high | `loop` | at least 60 degrees | 94.8 degrees (ff_hot) | 94.8 to 95.2 |
-| LNA phase margin with settle high | `loop` | at least 60 degrees | 96.9 degrees (ff_hot) | 96.9 to 100.7 |
+| LNA phase margin with settle high | `loop` | at least 60 degrees | 97.0 degrees (ff_hot) | 97.0 to 100.8 |
 | LPF capacitors' gate voltage above threshold | `lpf` | at least 0.4 V | 0.57 V (ff_hot) | 0.57 to 0.59 |
 | bias start-up from a 10 us supply ramp | `startup` | at most 100 us | 11.0 us (ss_cold) | 8.0 to 11.0 |
 
 The same run prints figures that no row judges. The electrode-referred noise from 300 Hz to 5 kHz, with
-the electrolyte's noise, is 5.64 to 6.29 uVrms. The LNA output is 1.3 to 5.6 mV from vcm_lna 10 us after
-settle falls (`channel`). The time-domain leak of site 4's tone while site 5 is selected is -68.8 to -86.8 dB
+the electrolyte's noise, is 5.64 to 6.29 uVrms. The LNA output is 1.4 to 5.2 mV from vcm_lna 10 us after
+settle falls (`channel`). The time-domain leak of site 4's tone while site 5 is selected is -69.6 to -86.3 dB
 (`channel`), far above the -122 dB of the small-signal `xtalk` bench, and is taken as the accuracy of a
 12 ms transient rather than as crosstalk. With a 1 ms supply ramp the bias is within 5 % after 628 to 790 us,
 while the ramp itself takes 1 ms (`startup`). The LNA crosses over at 46 to 51 kHz with settle low and at
