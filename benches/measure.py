@@ -65,27 +65,65 @@ def resample_log(frequency, values, grid):
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(values)))
 
 
-def tone_amplitude(time, signal, frequency, start, stop):
-    """Amplitude of one tone, projected over a whole number of its periods from start to stop."""
+def tone_amplitudes(time, signal, frequencies, start, stop, order=2):
+    """Amplitude of each tone at the given frequencies, fitted from start to stop over a polynomial baseline.
+
+    The tones and a baseline of the given order (2: offset, slope and square term) are fitted together by
+    least squares. Each sample is weighted by the time it stands for, so the short steps that ngspice takes
+    at an edge do not outweigh the rest of the record.
+    """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 2 or np.any(np.diff(time) < 0):
-        raise MeasureError("time and signal must be vectors of one length, with time rising")
-    periods = (stop - start) * frequency
-    if periods < 1 or abs(periods - round(periods)) > 1e-6:
-        raise MeasureError(f"{start:g} to {stop:g} s is not a whole number of periods of {frequency:g} Hz")
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError(f"the record {time[0]:g} to {time[-1]:g} s does not cover {start:g} to {stop:g} s")
+    frequencies = np.asarray(frequencies, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise MeasureError("time and signal must be vectors of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("a time or signal value is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(np.isfinite(frequencies)):
+        raise MeasureError("the tones need a list of finite frequencies")
+    if np.any(frequencies <= 0):
+        raise MeasureError("a tone's frequency must be above zero")
+    if np.unique(frequencies).size != frequencies.size:
+        raise MeasureError("a tone's frequency is given twice")
+    if not isinstance(order, int) or order < 0:
+        raise MeasureError(f"the baseline order {order} is not a whole number from 0")
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise MeasureError(f"{start:g} to {stop:g} s is not a window")
+    if time.size == 0 or time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the record does not cover {start:g} to {stop:g} s")
 
-    # resample on a uniform grid, 200 points a period
-    count = int(round(periods)) * 200
-    grid = start + (stop - start) * np.arange(count) / count
-    values = np.interp(grid, time, signal)
-    values = values - values.mean()
-    phase = 2 * math.pi * frequency * grid
-    in_phase = 2 * np.mean(values * np.sin(phase))
-    quadrature = 2 * np.mean(values * np.cos(phase))
-    return math.hypot(in_phase, quadrature)
+    # keep the window, with enough samples for the unknowns and for the highest tone
+    inside = (time >= start) & (time <= stop)
+    time = time[inside]
+    signal = signal[inside]
+    unknowns = order + 1 + 2 * frequencies.size
+    if time.size <= unknowns:
+        raise MeasureError(f"{time.size} points from {start:g} to {stop:g} s are too few for {unknowns} unknowns")
+    step = np.max(np.diff(time))
+    if step >= 0.5 / np.max(frequencies):
+        raise MeasureError(f"steps of up to {step:g} s are too long for {np.max(frequencies):g} Hz")
+
+    # baseline in Legendre terms on the window scaled to [-1, 1], then a sine and cosine per tone
+    scaled = (2 * time - start - stop) / (stop - start)
+    phase = 2 * math.pi * np.outer(time, frequencies)
+    matrix = np.hstack((np.polynomial.legendre.legvander(scaled, order), np.sin(phase), np.cos(phase)))
+
+    # weight each sample by half the span to its neighbours
+    weight = np.empty_like(time)
+    weight[1:-1] = (time[2:] - time[:-2]) / 2
+    weight[0] = (time[1] - time[0]) / 2
+    weight[-1] = (time[-1] - time[-2]) / 2
+    root = np.sqrt(weight)
+    matrix = matrix * root[:, None]
+
+    # refuse terms that the window cannot tell apart, such as two close tones or one slower than the window
+    if np.linalg.cond(matrix) > 100:
+        raise MeasureError(f"the tones and the baseline cannot be told apart from {start:g} to {stop:g} s")
+    solution = np.linalg.lstsq(matrix, signal * root, rcond=None)[0]
+    tones = solution[order + 1:].reshape(2, -1)
+    return np.hypot(tones[0], tones[1])
 
 
 def worst(figures):

@@ -99,8 +99,4 @@ xb1 d2 gn ts ts sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=4
 xb2 d2 gn ts ts sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xb3 d2 gn ts ts sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xb4 d2 gn ts ts sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-
-* wire loads
-cwmo mo VSS 60f
-cwmr mr VSS 20f
 .ends

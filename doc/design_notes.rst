@@ -82,12 +82,24 @@ Only vbf keeps the T/R current, which the filter's gm needs.
 and an lvt mirror near triode. Fix: l=4 multiplier devices and self-cascoded lvt mirrors.
 
 **The Vgs-over-R follower loop rang** after a 10 mV supply step. Fix: 0.45 pF of MIM at its dominant node.
+The ``bias_loop`` bench now opens that loop at the gate of xc1 with a Tian probe and shows 89.1 to 89.7
+degrees of margin. Without the capacitor, in a copy run once outside the project, it showed 39 degrees at
+51 MHz, and a 10 mV supply step made y ring at about 55 MHz.
 
 Benches
 -------
 
 **A parameter named site stopped every small-signal deck** (undefined parameter). Cause: ngspice read the
 name against the subcircuit ``site``. Fix: the parameter is called ``selected``.
+
+**The channel bench's leak figure measured the record, not crosstalk** (-69.6 dB at ff_hot, -86.3 at tt).
+Cause: the leak tone was projected over a rectangular window after removing only the mean, so the output's
+drift of about 0.1 mV after settle, relaxing through the lower corner, leaked into the 1.3 kHz term. The
+figure stayed at -87.2 dB at ff_hot with site 4's tone removed. Fix: both tones, the selected tone's second
+and third harmonics and a quadratic baseline are fitted together by least squares from 3.5 ms. Until about
+2.9 ms the output still moves in steps of 1 to 2 uV that no polynomial follows. The figure is now -116.3 to
+-116.4 dB with the extracted core, in line with ``xtalk``, and -133.8 dB or lower with site 4's tone removed
+(decks copied outside the project and run once with plain ngspice on the schematic core).
 
 **The noise bench's gate transfer and its noise spectrum fell on different grids.** Cause: ngspice spaces the
 points of ``ac dec`` and ``noise dec`` a little differently for the same arguments. Fix: the post script
@@ -100,6 +112,38 @@ right-half-plane pole near 10 Hz into the measured loop gain, so the unwrapped p
 below the crossover. Fix: vcm and vcm_lna come from separate branches of the bias, which removes the loop
 (the settle-high margin is then 97 degrees at ff_hot, ``loop``). The margin is also counted with the phase
 in (-360, 0] at the crossover, so a lead of whole turns can never read as margin.
+
+Drawn core
+----------
+
+Figures in this section come from ``make layout`` (Magic's DRC count), ``signoff extract
+signoff/core.toml core`` (LVS) and ``signoff sim signoff/apus_mux.toml BENCH`` at each corner, with the
+core extracted.
+
+**Every device landed on the origin.** The kit's ``sky130::*_draw`` procedures reset the cursor box to 0 0
+before drawing, so the first cut stacked the whole slice on one spot. Fix: each device is drawn once into a
+cell of its own and placed by its origin with ``getcell``.
+
+**Magic reported 80 DRC errors on the first two slices.** Cause: the unused gate pad of every device was
+below the metal 1 area rule (met1.6), and the gate risers ended 0.125 um from the diffusion strips and the
+VDD riser 5 nm from the next buffer's ring (met1.2). Fix: both gate pads are grown outwards, risers start
+0.04 um past their pad, and the VDD riser sits on the ring's own metal.
+
+**LVS found gp and gn shorted.** Cause: in each column of the input pair, the upper row's gate riser and the
+lower row's run down and up between the two gate tracks on the same metal 1 line, so they overlapped. Fix:
+the upper row's risers use the left half of the pad and the lower row's the right half.
+
+**LVS refused the schematic.** Cause: the wire-load capacitors on mo and mr are ideal elements. Fix: they
+are removed from ``cells/core.spice``, and the extraction supplies 56 fF on mo and 21 fF on mr to VSS (the
+estimates were 60 and 20 fF).
+
+**Figures that moved after extraction.** Crosstalk went from -122.5 to -118.5 dB at tt, since the extraction
+adds about 3.3 fF from each site input to mo, mostly where the o and mo tracks of a slice cross the other
+net's diffusion strip. The phase margin with settle high fell from 102.4, 102.3 and 98.2 degrees (tt,
+ss_cold, ff_hot, schematic core without wire loads) to 96.1, 94.9 and 93.4 degrees. The extraction puts
+162 fF on ts, mostly the pair's n-well, where the LNA cell estimates 20 fF, and 29 fF on d1. Those most
+likely lower the loop's higher poles, which matter with settle high, where the loop crosses over near 7 MHz.
+Supply rejection at tt fell from 87.2 to 86.1 dB. Every row stays met.
 
 Simulator
 ---------

@@ -69,23 +69,81 @@ def test_resample_log_refuses_bad_input(values, grid):
         measure.resample_log([1.0, 2.0, 3.0], values, grid)
 
 
-# tone_amplitude
+# tone_amplitudes
 
-def test_tone_amplitude_separates_two_tones():
+def uneven_time(count=40000):
     rng = np.random.default_rng(7)
-    time = np.sort(np.concatenate(([0, 12e-3], rng.uniform(0, 12e-3, 40000))))
-    signal = 0.4 + 3e-3 * np.sin(2 * np.pi * 1e3 * time + 0.3) - 7e-4 * np.cos(2 * np.pi * 1.3e3 * time)
-    assert measure.tone_amplitude(time, signal, 1e3, 2e-3, 12e-3) == pytest.approx(3e-3, rel=1e-3)
-    assert measure.tone_amplitude(time, signal, 1.3e3, 2e-3, 12e-3) == pytest.approx(7e-4, rel=1e-3)
+    return np.sort(np.concatenate(([0, 12e-3], rng.uniform(0, 12e-3, count))))
 
 
-def test_tone_amplitude_needs_whole_periods_and_coverage():
-    time = np.linspace(0, 12e-3, 5000)
-    signal = np.sin(2 * np.pi * 1e3 * time)
+@pytest.mark.parametrize("frequencies, expected", [
+    ((1e3, 1.3e3), (3e-3, 7e-4)),
+    ((1.3e3, 1e3), (7e-4, 3e-3)),
+])
+def test_tone_amplitudes_known_answer(frequencies, expected):
+    time = uneven_time()
+    drift = 0.4 + 0.05 * time - 4 * time ** 2
+    signal = drift + 3e-3 * np.sin(2 * np.pi * 1e3 * time + 0.3) - 7e-4 * np.cos(2 * np.pi * 1.3e3 * time - 1.1)
+    amplitudes = measure.tone_amplitudes(time, signal, frequencies, 2e-3, 12e-3)
+    assert amplitudes == pytest.approx(np.array(expected), rel=1e-3)
+
+
+def test_tone_amplitudes_absent_tone_stays_below_120_db():
+    time = np.linspace(0, 12e-3, 6001)
+    signal = 1.1 + 0.01 * time + 10e-3 * np.sin(2 * np.pi * 1e3 * time)
+    present, absent = measure.tone_amplitudes(time, signal, (1e3, 1.3e3), 2e-3, 12e-3)
+    assert present == pytest.approx(10e-3, rel=1e-6)
+    assert absent < 1e-6 * present
+
+
+def good_record():
+    time = np.linspace(0, 12e-3, 6001)
+    return time, 1.1 + 10e-3 * np.sin(2 * np.pi * 1e3 * time)
+
+
+def short_signal():
+    time, signal = good_record()
+    return time, signal[:-1]
+
+
+def repeated_time():
+    time, signal = good_record()
+    time[3000] = time[2999]
+    return time, signal
+
+
+def falling_time():
+    time, signal = good_record()
+    return time[::-1].copy(), signal
+
+
+def with_value(index, value, in_time=False):
+    time, signal = good_record()
+    (time if in_time else signal)[index] = value
+    return time, signal
+
+
+@pytest.mark.parametrize("record, frequencies, start, stop", [
+    pytest.param(short_signal, (1e3, 1.3e3), 2e-3, 12e-3, id="lengths"),
+    pytest.param(repeated_time, (1e3, 1.3e3), 2e-3, 12e-3, id="repeated time"),
+    pytest.param(falling_time, (1e3, 1.3e3), 2e-3, 12e-3, id="falling time"),
+    pytest.param(good_record, (1e3, 1.3e3), 2e-3, 13e-3, id="past the end"),
+    pytest.param(good_record, (1e3, 1.3e3), -1e-3, 12e-3, id="before the start"),
+    pytest.param(good_record, (1e3, 1.3e3), 12e-3, 2e-3, id="reversed window"),
+    pytest.param(lambda: with_value(4000, float("nan")), (1e3, 1.3e3), 2e-3, 12e-3, id="nan"),
+    pytest.param(lambda: with_value(4000, float("inf"), True), (1e3, 1.3e3), 2e-3, 12e-3, id="infinite time"),
+    pytest.param(lambda: (np.linspace(0, 12e-3, 7), np.ones(7)), (100, 130), 2e-3, 12e-3, id="too few points"),
+    pytest.param(good_record, (0, 1.3e3), 2e-3, 12e-3, id="zero frequency"),
+    pytest.param(good_record, (1e3, -1.3e3), 2e-3, 12e-3, id="negative frequency"),
+    pytest.param(good_record, (1e3, 1e3), 2e-3, 12e-3, id="duplicate"),
+    pytest.param(good_record, (1e3, 1e3 + 0.01), 2e-3, 12e-3, id="near duplicate"),
+    pytest.param(good_record, (), 2e-3, 12e-3, id="no tones"),
+    pytest.param(good_record, (1e3, 300e3), 2e-3, 12e-3, id="steps too long"),
+])
+def test_tone_amplitudes_refuses_bad_input(record, frequencies, start, stop):
+    time, signal = record()
     with pytest.raises(measure.MeasureError):
-        measure.tone_amplitude(time, signal, 1.3e3, 2e-3, 11e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.tone_amplitude(time, signal, 1e3, 2e-3, 13e-3)
+        measure.tone_amplitudes(time, signal, frequencies, start, stop)
 
 
 # worst
@@ -179,15 +237,38 @@ def test_noise_post_fails_without_its_files(tmp_path):
     assert result.returncode != 0 and result.stdout.startswith("Error:")
 
 
+def channel_record(folder, gain, leak_db, drift):
+    time = np.linspace(0, 12e-3, 6001)
+    running = np.maximum(time - 1.2e-3, 0)
+    leak = gain * 0.5e-3 * 10 ** (leak_db / 20)
+    out = (1.1 + drift(time) + gain * 100e-6 * np.sin(2 * np.pi * 1e3 * running)
+           + 20e-6 * np.sin(2 * np.pi * 2e3 * running) + leak * np.sin(2 * np.pi * 1.3e3 * running + 0.7))
+    np.savetxt(folder / "channel.dat", np.column_stack((time, out)))
+
+
 def test_channel_post_known_gain(tmp_path):
-    time = np.linspace(0, 12e-3, 24001)
-    out = 1.1 + 100 * 100e-6 * np.sin(2 * np.pi * 1e3 * (time - 1.2e-3)) + 0.01 * 0.5e-3 * np.sin(2 * np.pi * 1.3e3 * time)
-    np.savetxt(tmp_path / "channel.dat", np.column_stack((time, out)))
+    channel_record(tmp_path, 100, -80, lambda time: 0.02 * time - 3 * time ** 2)
     result = run_post("channel_post.py", tmp_path)
     assert result.returncode == 0, result.stdout
     figures = measure.figures_from_log(result.stdout, ["gain_db", "other_db"])
     assert figures["gain_db"] == pytest.approx(40.0, abs=0.01)
     assert figures["other_db"] == pytest.approx(-80.0, abs=0.01)
+
+
+def test_channel_post_reads_a_leak_through_the_settle_drift(tmp_path):
+    channel_record(tmp_path, 50, -70, lambda time: 0.2e-3 * np.exp(-(time - 1e-3) / 5e-3))
+    result = run_post("channel_post.py", tmp_path)
+    assert result.returncode == 0, result.stdout
+    figures = measure.figures_from_log(result.stdout, ["gain_db", "other_db"])
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(50), abs=0.01)
+    assert figures["other_db"] == pytest.approx(-70.0, abs=0.5)
+
+
+def test_channel_post_fails_on_a_short_record(tmp_path):
+    time = np.linspace(0, 10e-3, 5001)
+    np.savetxt(tmp_path / "channel.dat", np.column_stack((time, np.full_like(time, 1.1))))
+    result = run_post("channel_post.py", tmp_path)
+    assert result.returncode != 0 and result.stdout.startswith("Error:")
 
 
 def test_xtalk_post_fails_on_a_missing_site(tmp_path):

@@ -2,7 +2,12 @@
 
 apus-mux is an eight-site multiplexed recording channel for a neural-interface chip in SKY130 (sky130A,
 1.8 V devices). It amplifies extracellular action potentials of about 10 uVrms, picked up by capacitively
-coupled electrodes, by 40 dB into a 300 Hz to 10 kHz band, and runs from 1.62 to 1.98 V between 0 and 70 C.
+coupled electrodes, by 40 dB, and runs from 1.62 to 1.98 V between 0 and 70 C. Its upper -3 dB corner,
+9.0 to 11.4 kHz over the corners, is set by the gm-C low-pass. Its lower corner is set by the TOhm
+pseudo-resistors that bias the site gates and the LNA inputs, and reads 0.7 to 2.4 Hz in the `ac` bench. At
+that level ngspice's gmin of 1 pS, which sits across every junction beside a pseudo-resistor, sets much of
+it. With gmin at 1e-15 instead of the default, the corner moves from 0.83 to 0.014 Hz at tt and from 2.4 to
+1.5 Hz at ff_hot (`doc/design_notes.rst`).
 Each site is a pfet source follower whose gate is the electrode plate. A blind reference site of the same
 design, coupled to the bath by 2.57 pF, makes the channel pseudo-differential, so a disturbance on the
 supply or the bias reaches both LNA inputs alike and is rejected.
@@ -30,46 +35,71 @@ supply or the bias reaches both LNA inputs alike and is rejected.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/apus_mux.toml` on the schematics (no layout is drawn
-yet), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high) and ff_hot (ff, 1.98 V, 70 C,
-R and C low). The worst corner is given, with the range over the three corners.
+Every figure below comes from `signoff run signoff/apus_mux.toml` with the core extracted from its layout
+(C only) and the sites, LNA, low-pass and bias simulated from their schematics. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, 0 C, R and C high) and ff_hot (ff, 1.98 V, 70 C, R and C low). The worst corner
+is given, with the range over the three corners.
 
 | figure | bench | limit | worst (corner) | range |
 |---|---|---|---|---|
-| gain at 1 kHz, whole channel in transient | `channel` | 38 to 42 dB | 40.50 dB (ff_hot) | 40.22 to 40.50 |
-| gain from the electrode source at 1 kHz | `ac` | 38 to 42 dB | 40.50 dB (ff_hot) | 40.22 to 40.50 |
+| gain at 1 kHz, whole channel in transient | `channel` | 38 to 42 dB | 40.49 dB (ff_hot) | 40.22 to 40.49 |
+| gain from the electrode source at 1 kHz | `ac` | 38 to 42 dB | 40.49 dB (ff_hot) | 40.22 to 40.49 |
 | upper -3 dB frequency | `ac` | 8 to 13 kHz | 9.02 kHz (ss_cold) | 9.02 to 11.37 |
 | lower -3 dB frequency | `ac` | at most 150 Hz | 2.4 Hz (ff_hot) | 0.71 to 2.4 |
 | noise at the site gate, 300 Hz to 5 kHz | `noise` | at most 8 uVrms | 5.29 uVrms (ff_hot) | 4.75 to 5.29 |
-| noise at the site gate, 1 to 300 Hz (stretch) | `noise` | at most 12 uVrms | 6.00 uVrms (ff_hot) | 5.45 to 6.00 |
-| supply rejection at 1 kHz | `psrr` | at least 40 dB (stretch 55) | 66.7 dB (ss_cold) | 66.7 to 87.2 |
-| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 81.6 dB | 81.6 to 96.9 |
-| crosstalk from an unselected site at 1 kHz | `xtalk` | at most -60 dB | -122.5 dB (tt) | -122.6 to -122.5 |
+| noise at the site gate, 1 to 300 Hz (stretch) | `noise` | at most 12 uVrms | 6.01 uVrms (ff_hot) | 5.45 to 6.01 |
+| supply rejection at 1 kHz | `psrr` | at least 40 dB (stretch 55) | 66.6 dB (ss_cold) | 66.6 to 86.1 |
+| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 80.7 dB | 80.7 to 98.4 |
+| crosstalk from an unselected site at 1 kHz | `xtalk` | at most -60 dB | -118.5 dB (tt) | -118.6 to -118.5 |
 | supply current at tt | `idd` | at most 170 uA | 65.2 uA | |
-| LNA phase margin, lower of settle low and high | `loop` | at least 60 degrees | 94.8 degrees (ff_hot) | 94.8 to 95.2 |
-| LNA phase margin with settle high | `loop` | at least 60 degrees | 97.0 degrees (ff_hot) | 97.0 to 100.8 |
+| LNA phase margin, lower of settle low and high | `loop` | at least 60 degrees | 93.4 degrees (ff_hot) | 93.4 to 94.9 |
+| LNA phase margin with settle high | `loop` | at least 60 degrees | 93.4 degrees (ff_hot) | 93.4 to 96.1 |
+| phase margin of the bias's Vgs-over-R loop | `bias_loop` | at least 60 degrees | 89.1 degrees (ff_hot) | 89.1 to 89.7 |
 | LPF capacitors' gate voltage above threshold | `lpf` | at least 0.4 V | 0.57 V (ff_hot) | 0.57 to 0.59 |
 | bias start-up from a 10 us supply ramp | `startup` | at most 100 us | 11.0 us (ss_cold) | 8.0 to 11.0 |
 
-The same run prints figures that no row judges. The electrode-referred noise from 300 Hz to 5 kHz, with
-the electrolyte's noise, is 5.64 to 6.29 uVrms. The LNA output is 1.4 to 5.2 mV from vcm_lna 10 us after
-settle falls (`channel`). The time-domain leak of site 4's tone while site 5 is selected is -69.6 to -86.3 dB
-(`channel`), far above the -122 dB of the small-signal `xtalk` bench, and is taken as the accuracy of a
-12 ms transient rather than as crosstalk. With a 1 ms supply ramp the bias is within 5 % after 628 to 790 us,
-while the ramp itself takes 1 ms (`startup`). The LNA crosses over at 46 to 51 kHz with settle low and at
-6.8 to 8.9 MHz with settle high (`loop`). The filter alone has f0 of 9.29 to 11.73 kHz and Q of 0.706 to
+The core alone is judged by `signoff run signoff/core.toml`: zero DRC errors in KLayout's and Magic's decks,
+an LVS match in netgen, and the selected gate's on-resistance from 1.0 to 1.2 V of signal level, at most
+1.4 kOhm, which is 1.10 kOhm at ss_cold and 0.59 to 1.10 kOhm over the corners (`core_ron`, extracted).
+
+The same runs print figures that no row judges. The electrode-referred noise from 300 Hz to 5 kHz, with the
+electrolyte's noise, is 5.65 to 6.29 uVrms. The LNA output is 3.5 to 6.5 mV from vcm_lna 10 us after settle
+falls (`channel`). In the `channel` record, site 4's 1.3 kHz tone reaches the output at -116.3 to -116.4 dB
+relative to the selected site's gain while site 5 is selected (`other_db`). It is fitted from 3.5 to 12 ms
+together with the selected tone, that tone's second and third harmonics, and a quadratic baseline that takes
+up the output's drift after settle, and it agrees with the `xtalk` bench's -118.5 dB at 1 kHz once scaled to
+1.3 kHz (+2.3 dB for a capacitive path). With a 1 ms supply ramp the bias is within 5 % after 628 to 790 us,
+while the ramp itself takes 1 ms (`startup`). The LNA crosses over at 45.5 to 51.0 kHz with settle low and
+at 6.7 to 8.6 MHz with settle high (`loop`). The bias's follower loop crosses over at 1.13 to 1.79 MHz with
+44 to 45 dB of gain margin (`bias_loop`). The filter alone has f0 of 9.29 to 11.73 kHz and Q of 0.706 to
 0.710 (`lpf`, with the bias cell). The crossings of the corners, run once outside CI, are in
 `doc/crossings.rst`.
 
+## Drawn core
+
+![The drawn core](doc/core_layout.png)
+
+The core is drawn by `layout/core.tcl`, a Magic script that `make layout` runs in batch to write
+`build/layout/core.gds`. Every device comes from the kit's generators. The eight site slices sit in a row
+above the mo bus, and the reference slice, drawn by the same procedure, is mirrored below the mr bus at the
+same distance from it. mo and mr are of equal length, with VSS shields above, between and below them, and the
+site inputs enter each slice from its far edge, so they never run beside either bus. The input pair (right)
+is a two-dimensional common centroid, ABBA over BAAB, with a dummy finger at each row end, in one n-well on
+ts inside its tap ring. The picture is made from the built layout by `make picture`
+(`layout/picture.py`, run by `$PYTHON_EXE` with its klayout module). A planted fault,
+`tests/faults/missing_via.patch`, leaves out the via that joins each gate pfet's site side to its o track,
+and `signoff run signoff/core.toml` must see LVS fail with it.
+
 ## Using it
 
-`make test` is what CI runs: the project's own tests, then `signoff run` whole on every configuration in
-`signoff/`, then the list of open items in `signoff/pending`. `make sim` runs the main job, the `channel`
+`make test` is what CI runs: the project's own tests, the drawn core (`make layout`), then `signoff run`
+whole on every configuration in `signoff/`, then the list of open items in `signoff/pending`. `make sim` runs the main job, the `channel`
 bench at tt, and prints its figures. `signoff sim signoff/apus_mux.toml BENCH --corner CORNER` runs one bench
 at one corner while you design.
 
-The project needs ngspice 45, Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the
-Python packages), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges the
+The project needs ngspice 45, Magic with the kit's start-up file, Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the
+Python packages), `$PYTHON_EXE` with the klayout module for the layout picture, the sky130A kit under
+`$PDK_ROOT`, and `signoff`, the sign-off tool that judges the
 project. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failure is on the pending list, and `SIGNOFF FAIL` means that something failed outside it.
 
@@ -78,10 +108,11 @@ every failure is on the pending list, and `SIGNOFF FAIL` means that something fa
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE file a cell: `site`, `core`, `lna`, `lpf`, `bias`, and the top `apus_mux`, which only connects them |
-| `benches/` | ngspice decks, the electrode model and the post scripts that turn their records into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code |
-| `doc/` | the design review, the design notes and the crossings |
+| `layout/` | the Magic script that draws the core, and the script that makes its picture |
+| `benches/` | ngspice decks, the electrode model, and the scripts that turn their records into figures |
+| `signoff/` | the channel's configuration with the locked limits, the core's configuration, and the pending list |
+| `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
+| `doc/` | the design review, the design notes, the crossings and the picture of the drawn core |
 
 ## Select controller
 
