@@ -1,12 +1,17 @@
 # core layout
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out build/layout
 file mkdir $out
 snap internal
 
+# set the box, corners in um
+proc setbox {x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+}
+
 # paint a rectangle, corners in um
 proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    setbox $x1 $y1 $x2 $y2
     paint $layer
 }
 
@@ -41,7 +46,7 @@ proc pin {name layer x y} {
 
 # Draw a device from the kit's generator into a cell of its own, placed with its centre at x y. The
 # generator resets the box to the origin, so it can't draw in place. Return the left and right diffusion
-# strips (x), the gate pads' distance from the centre and the ring's metal (x).
+# strips (x), the gate pads' distance from the centre, the ring's metal (x) and the centre (x).
 proc device {type w l x y {guard 1} {ring ""}} {
     set name [string map {. p} [join [list [string range $type 13 end] w$w l$l g$guard $ring] _]]
     if {[cellname list exists $name] eq "0"} {
@@ -52,7 +57,7 @@ proc device {type w l x y {guard 1} {ring ""}} {
         sky130::${type}_draw $params
         popstack
     }
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    setbox $x $y $x $y
     getcell $name child 0 0
     set gate [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
     set strip [expr {$l / 2.0 + 0.145}]
@@ -64,7 +69,7 @@ proc device {type w l x y {guard 1} {ring ""}} {
     rect m1 [expr {$x - $half}] [expr {$y + $pad - 0.115}] [expr {$x + $half}] [expr {$y + $pad + 0.2}]
     rect m1 [expr {$x - $half}] [expr {$y - $pad - 0.2}] [expr {$x + $half}] [expr {$y - $pad + 0.115}]
     return [dict create left [expr {$x - $strip}] right [expr {$x + $strip}] \
-        pad $pad ringleft [expr {$x - $ringx}] ringright [expr {$x + $ringx}]]
+        pad $pad ringleft [expr {$x - $ringx}] ringright [expr {$x + $ringx}] x $x]
 }
 
 # ---- select slice ----
@@ -103,34 +108,35 @@ proc slice {x0 yc side o sel bus} {
 
     # join sel to the first buffer's gates
     set ysel [{*}$y 11.3]
-    vwire m1 [expr {$x0 + 1.2}] [expr {$yi + $side * ([dict get $i1n pad] + 0.04)}] $ysel 0.3
-    vwire m1 [expr {$x0 + 3.6}] [expr {$yi + $side * ([dict get $i1p pad] + 0.04)}] $ysel 0.3
-    hwire m1 [expr {$x0 + 1.2}] [expr {$x0 + 3.6}] $ysel 0.3
+    foreach dev [list $i1n $i1p] {
+        vwire m1 [dict get $dev x] [expr {$yi + $side * ([dict get $dev pad] + 0.04)}] $ysel 0.3
+    }
+    hwire m1 [dict get $i1n x] [dict get $i1p x] $ysel 0.3
 
     # run the selb and selp tracks between the rows
     set yb [{*}$y 7.5]
     set yp [{*}$y 6.8]
-    hwire m2 [expr {$x0 + 2.4}] [expr {$x0 + 9.8}] $yb 0.3
-    hwire m2 [expr {$x0 + 1.2}] [expr {$x0 + 7.6}] $yp 0.3
+    hwire m2 [expr {$x0 + 2.4}] [dict get $n2 x] $yb 0.3
+    hwire m2 [dict get $p2 x] [dict get $n1 x] $yp 0.3
 
     # tie selb: first buffer's output, second buffer's gates, gate pfet, dummy nfet
     vwire m1 [expr {$x0 + 2.4}] $yi $yb 0.3
     via1 [expr {$x0 + 2.4}] $yb
-    foreach {dev x} [list $i2p 5.71 $i2n 8.3] {
-        vwire m1 [expr {$x0 + $x}] [expr {$yi - $side * ([dict get $dev pad] + 0.04)}] $yb 0.3
-        via1 [expr {$x0 + $x}] $yb
+    foreach dev [list $i2p $i2n] {
+        vwire m1 [dict get $dev x] [expr {$yi - $side * ([dict get $dev pad] + 0.04)}] $yb 0.3
+        via1 [dict get $dev x] $yb
     }
-    foreach {dev x} [list $p1 4.9 $n2 9.8] {
-        vwire m1 [expr {$x0 + $x}] [{*}$y [expr {[dict get $dev pad] + 0.04}]] $yb 0.3
-        via1 [expr {$x0 + $x}] $yb
+    foreach dev [list $p1 $n2] {
+        vwire m1 [dict get $dev x] [{*}$y [expr {[dict get $dev pad] + 0.04}]] $yb 0.3
+        via1 [dict get $dev x] $yb
     }
 
     # tie selp: second buffer's output, gate nfet, dummy pfet
     vwire m1 [expr {$x0 + 7.0}] $yi $yp 0.3
     via1 [expr {$x0 + 7.0}] $yp
-    foreach {dev x} [list $p2 1.2 $n1 7.6] {
-        vwire m1 [expr {$x0 + $x}] [{*}$y [expr {[dict get $dev pad] + 0.04}]] $yp 0.3
-        via1 [expr {$x0 + $x}] $yp
+    foreach dev [list $p2 $n1] {
+        vwire m1 [dict get $dev x] [{*}$y [expr {[dict get $dev pad] + 0.04}]] $yp 0.3
+        via1 [dict get $dev x] $yp
     }
 
     # join the gates' site side and bring o to the slice's outer edge
@@ -239,13 +245,11 @@ proc pair {x0 y1} {
     }
 
     # draw one n-well with its tap ring on ts
-    box [format %.3fum [lindex $ring 0]] [format %.3fum [lindex $ring 1]] \
-        [format %.3fum [lindex $ring 2]] [format %.3fum [lindex $ring 3]]
+    setbox {*}$ring
     sky130::nwell_draw
     set xr [lindex $ring 2]
     foreach yt [list [expr {$y1 + 5}] [expr {$y2 + 5}]] {
-        box [format %.3fum [expr {$xr - 0.085}]] [format %.3fum [expr {$yt - 0.3}]] \
-            [format %.3fum [expr {$xr + 0.085}]] [format %.3fum [expr {$yt + 0.3}]]
+        setbox [expr {$xr - 0.085}] [expr {$yt - 0.3}] [expr {$xr + 0.085}] [expr {$yt + 0.3}]
         sky130::mcon_draw vert
         via1 $xr $yt
     }
