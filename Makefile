@@ -4,19 +4,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim check-tools layout picture unit signoff test clean
+.PHONY: all sim check-tools layout picture unit signoff test load-sweep flow plots clean
 
 all: test
 
 # main job: the whole channel at typical
-sim: check-tools
+sim: check-tools build/ctrl/channel_ctrl.vvp
 	signoff sim signoff/apus_mux.toml channel --corner tt
 
 check-tools:
-	@for tool in ngspice magic signoff $(PYTHON); do \
+	@for tool in ngspice magic iverilog vvp yosys openroad signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "Error: $$tool is not installed"; exit 1; }; \
 	done
-	@echo "tools: ngspice, magic, signoff and $(PYTHON) found"
+	@echo "tools: ngspice, magic, iverilog, vvp, yosys, openroad, signoff and $(PYTHON) found"
 
 # drawn core; Magic exits 0 after a script error, so the GDS is removed first and checked after
 layout: build/layout/core.gds
@@ -30,11 +30,16 @@ build/layout/core.gds: layout/core.tcl
 picture: build/layout/core.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
 
+# controller for the channel run, loaded by ngspice's d_cosim
+build/ctrl/channel_ctrl.vvp: rtl/apus_ctrl.sv benches/channel_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s channel_ctrl -o $@ $^
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole, then the open items
-signoff: check-tools layout
+signoff: check-tools layout build/ctrl/channel_ctrl.vvp
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -44,6 +49,23 @@ signoff: check-tools layout
 	exit $$status
 
 test: check-tools unit layout signoff
+
+# upper corner against the output load, every corner; outside CI, recorded in the datasheet
+load-sweep: check-tools layout
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/apus_mux.toml ac --corner $$corner --at cload=1p,5p,10p,20p,50p || exit 1; \
+	done
+
+# controller through the stock OpenROAD flow; signoff runs it as the flow bench
+flow:
+	$(PYTHON) flow/run.py
+
+# datasheet curves from the benches at every corner; outside CI, the PNG files are committed
+plots: check-tools layout build/ctrl/channel_ctrl.vvp
+	for bench in ac psrr model channel overload; do \
+	  signoff sim signoff/apus_mux.toml $$bench || exit 1; \
+	done
+	$(PYTHON) doc/plots.py build/signoff doc
 
 clean:
 	rm -rf build

@@ -26,5 +26,8 @@ meas ac fh when vdb(out)=$&edge fall=last
 let fl_hz = fl
 let fh_khz = fh / 1k
 print gain_db fl_hz fh_khz
+
+* keep the response for the datasheet
+wrdata response.dat vdb(out) vp(out)
 .endc
 .end

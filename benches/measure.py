@@ -257,3 +257,33 @@ def margins(frequency, loop_gain):
         gain_db = 20 * np.log10(magnitude[j - 1]) + share * 20 * np.log10(magnitude[j] / magnitude[j - 1])
         gain_margin = float(-gain_db)
     return crossover, float(phase_margin), gain_margin
+
+
+def harmonic_distortion(amplitudes):
+    """Total harmonic distortion from a fundamental's amplitude followed by its harmonics' amplitudes."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.ndim != 1 or amplitudes.size < 2 or not np.all(np.isfinite(amplitudes)):
+        raise MeasureError("distortion needs a fundamental and one harmonic at least, all finite")
+    if np.any(amplitudes < 0) or amplitudes[0] <= 0:
+        raise MeasureError("an amplitude is negative, or the fundamental is zero")
+    return math.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0]
+
+
+def level_at(levels, values, target):
+    """First level at which values, rising with the level, reach target, interpolated in log-log."""
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.ndim != 1 or levels.shape != values.shape or levels.size < 2:
+        raise MeasureError("levels and values must be vectors of one length, two points at least")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values))):
+        raise MeasureError("a level or value is not finite")
+    if np.any(levels <= 0) or np.any(values <= 0) or target <= 0 or np.any(np.diff(levels) <= 0):
+        raise MeasureError("levels must rise, and levels, values and target be positive")
+    above = np.flatnonzero(values >= target)
+    if above.size == 0:
+        raise MeasureError(f"no level reaches {target:g}: the highest value is {values.max():g}")
+    if above[0] == 0:
+        raise MeasureError(f"the lowest level already reaches {target:g}")
+    low, high = above[0] - 1, above[0]
+    share = (math.log(target) - math.log(values[low])) / (math.log(values[high]) - math.log(values[low]))
+    return math.exp(math.log(levels[low]) + share * (math.log(levels[high]) - math.log(levels[low])))

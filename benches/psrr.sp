@@ -29,5 +29,17 @@ ac lin 1 1k 1k
 let signal_gain = mag(v(out))
 let psrr_db = db(signal_gain / {$from_supply}.supply_gain)
 print psrr_db
+
+* sweep both for the datasheet
+alter vs3 ac = 0
+alter vdd ac = 1
+ac dec 10 10 100k
+let supply_sweep = mag(v(out))
+set sweep_supply = $curplot
+alter vdd ac = 0
+alter vs3 ac = 1
+ac dec 10 10 100k
+let rejection_db = db(mag(v(out)) / {$sweep_supply}.supply_sweep)
+wrdata rejection.dat rejection_db
 .endc
 .end

@@ -113,6 +113,61 @@ below the crossover. Fix: vcm and vcm_lna come from separate branches of the bia
 (the settle-high margin is then 97 degrees at ff_hot, ``loop``). The margin is also counted with the phase
 in (-360, 0] at the crossover, so a lead of whole turns can never read as margin.
 
+Model
+-----
+
+Figures in this section come from ``signoff sim signoff/apus_mux.toml model`` and ``overload`` at each
+corner, with the core extracted, and from a per-device breakdown of the channel's ``.noise`` at tt run once
+outside CI.
+
+**The model first read the input pair 2 % low and the selected gate 12 % high.** The pair's gate capacitance
+had been taken as half bootstrapped by ts. The loop holds both sides' currents, so ts follows the quiet input
+and the noisy side sees its whole gate capacitance (427 fF rather than 224 fF). The gate's noise had been
+taken as 4kT R_on with R_on = 876 Ohm, while the kit's model gives 4kT x 697 Ohm. Fix: the whole gate
+capacitance enters the noise gain, and the gates' noise comes from their own block ``.noise`` through series
+sources on mo and mr. The model then agrees within 0.01 dB at tt.
+
+**The remaining disagreement is the bias.** The model adds the bias noise that reaches the sites, the LNA
+and the filter as independent powers. In the channel these paths carry noise from the same devices and add
+with their phases. The transistors give 0.46, 0.98 and 0.63 uVrms (tt, ss_cold, ff_hot) and the model 0.46,
+0.77 and 1.04. This is most of the -0.08 dB at ss_cold and +0.10 dB at ff_hot. Every other source agrees
+within 3 %.
+
+**The overload recovery is set by ngspice's gmin except at ff_hot.** The site's pseudo-resistor is two
+devices back to back, so its I-V is symmetric. A 0.3 V electrode step moves the gate by 297 mV. It comes
+back within 1 mV in 28.95 s (tt), 29.54 s (ss_cold) and 11.77 s (ff_hot), alike on transistors and in the
+model. With gmin at 1e-15 the model's time is 23.4 s at ff_hot and 2220 s at tt, and the gate's I-V sweep
+does not converge at ss_cold.
+
+**The overload deck first showed the gate undershooting by 16 mV at tt.** Cause: vntol=1e-8 with
+abstol=1e-16 made the operating point's gmin stepping fail. Fix: reltol=1e-5 and abstol=1e-15.
+
+Controller in the channel run
+-----------------------------
+
+Figures in this section come from ``signoff sim signoff/apus_mux.toml channel`` at the corner named, with
+the core extracted, and from copies of the deck run once outside CI with changed tolerances.
+
+**The transient ran without its controller.** An ``op`` ahead of the ``tran`` made ``d_cosim`` report that the
+VVP simulation had already run and could not be reused, and the transient then saw no ports. Cause: Icarus
+runs once in an ngspice process. Fix: the deck has no separate ``op``, and its operating-point checks read
+the transient's first point.
+
+**Icarus stopped with a time reversal at ff_hot.** With ``d_cosim``'s default output delay of 1 ns, an output
+produced in the middle of a step cut that step back, and the retaken step ended before the time that Icarus
+had reached. Fix: the outputs leave ``d_cosim`` 3 us after their Icarus time, longer than the deck's 2 us step
+limit, so no step is cut back. Every pin moves 3 us late and the spacing of the edges is unchanged. The
+delay must grow if the step limit does.
+
+**The LNA offset after settle was a tolerance artifact.** With PWL pins the deck read -6.5 mV 10 us after
+settle fell at tt. With trtol=1 it read -1.3 mV, with reltol=1e-4 -0.58 mV and with reltol=1e-5 -0.47 mV.
+Cause: the default truncation tolerance let the integration error across the settle edge stand as an
+offset. Any XSPICE device makes ngspice set trtol to 1, so the deck with the controller reads -0.11 to
+-0.76 mV over the corners. ``other_db`` moves by about 0.3 dB with the same tolerances.
+
+**The tone fit refused the record at reltol=1e-5** (time must rise). Cause: two points 40 fs apart print as
+equal with ngspice's default 11 digits. Fix: ``channel.dat`` is written with 15 digits.
+
 Drawn core
 ----------
 

@@ -29,8 +29,9 @@ that bench does not exist yet.
      - Serious
      - After reset the controller holds settle high and ignores requests for 1200 cycles (120 us).
        SETTLE (default 60) counts from the make.
-     - ``ctrl`` bench, which asserts both rules. The controller is not built yet and is listed in
-       ``signoff/pending``.
+     - ``ctrl`` bench (``ctrl_bench``), which asserts both rules against a reference model, and the
+       ``channel`` bench, where the controller itself drives the pins. The planted fault
+       ``settle_from_break`` counts settle from the break and must fail ``ctrl_bench``.
    * - S3
      - With a pfet_01v8 input pair the LPF would sit at 0.36 V at ss_cold, so its nfet MOS capacitors
        would be below threshold, nonlinear, and f_high would be luck.
@@ -69,12 +70,13 @@ that bench does not exist yet.
        pseudo-resistor in 0.5 s to 27 s.
      - Minor
      - No claim that settle recovers an overload. The datasheet states the recovery time.
-     - A 0.3 V electrode step run once outside CI. Not run yet, listed in ``signoff/pending``.
+     - The ``overload`` bench at every corner, a 0.3 V electrode step on transistors beside the model's
+       curve, and the model's recovery times in the ``model`` bench, both in the datasheet
    * - M6
      - The flow rows judged setup only at the slow corner and hold only at the fast one.
      - Minor
      - The flow script prints each figure as the worse of both corners.
-     - ``flow``, not built yet and listed in ``signoff/pending``
+     - ``flow`` (``flow_setup_slack`` and ``flow_hold_slack``)
    * - M7
      - The electrode-coupling line was optimistic (2.57/(2.57 + 0.15) is -0.49 dB).
      - Minor
@@ -96,5 +98,4 @@ that bench does not exist yet.
      - Serious
      - busy is high whenever go is ignored: for the 1200 cycles after reset and through each change.
        go is a one-cycle pulse, accepted only while busy is low.
-     - ``ctrl`` bench, with both cases. The controller is not built yet and is listed in
-       ``signoff/pending``.
+     - ``ctrl`` bench, with go during the start-up hold and go during a change among its directed cases

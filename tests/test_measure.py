@@ -351,3 +351,57 @@ def test_margins_report_a_negative_margin():
     loop_gain = 100.0 / (1 + s / 1e3) ** 3
     _, phase_margin, _ = measure.margins(frequency, loop_gain)
     assert phase_margin < 0
+
+
+# harmonic_distortion
+
+def test_harmonic_distortion_known_answer():
+    assert measure.harmonic_distortion([2.0, 0.03, 0.04]) == pytest.approx(0.025, rel=1e-12)
+
+
+def test_harmonic_distortion_of_a_clipped_sine():
+    time = np.linspace(0, 4e-3, 40001)
+    clipped = np.clip(np.sin(2 * np.pi * 1e3 * time), -0.8, 0.8)
+    amplitudes = measure.tone_amplitudes(time, clipped, 1e3 * np.arange(1, 8), 0, 4e-3, order=0)
+
+    # compare with the FFT over four whole periods, where the clipped sine has odd harmonics only
+    spectrum = np.abs(np.fft.rfft(clipped[:40000])) / 20000
+    expected = math.sqrt(sum(spectrum[4 * k] ** 2 for k in range(2, 8))) / spectrum[4]
+    assert amplitudes[1] < 1e-6 and amplitudes[3] < 1e-6
+    assert measure.harmonic_distortion(amplitudes) == pytest.approx(expected, rel=1e-6)
+    assert 0.08 < expected < 0.1
+
+
+@pytest.mark.parametrize("amplitudes", [[1.0], [0.0, 0.1], [1.0, -0.1], [1.0, float("nan")], [[1.0, 0.1]]])
+def test_harmonic_distortion_refuses_bad_amplitudes(amplitudes):
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_distortion(amplitudes)
+
+
+# level_at
+
+def test_level_at_interpolates_in_log_log():
+    levels = [1e-3, 2e-3, 4e-3]
+    values = [0.001, 0.004, 0.016]
+    assert measure.level_at(levels, values, 0.008) == pytest.approx(2e-3 * math.sqrt(2), rel=1e-9)
+
+
+def test_level_at_takes_the_first_crossing():
+    levels = [1e-3, 2e-3, 3e-3, 4e-3]
+    assert measure.level_at(levels, [0.005, 0.02, 0.005, 0.02], 0.01) == pytest.approx(
+        measure.level_at(levels[:2], [0.005, 0.02], 0.01))
+    assert measure.level_at(levels, [0.005, 0.008, 0.02, 0.005], 0.01) > 2e-3
+
+
+@pytest.mark.parametrize("levels, values", [
+    ([1e-3, 2e-3], [0.001, 0.002]),
+    ([1e-3, 2e-3], [0.02, 0.03]),
+    ([2e-3, 1e-3], [0.001, 0.02]),
+    ([1e-3], [0.02]),
+    ([1e-3, 2e-3], [0.001, float("nan")]),
+    ([1e-3, 2e-3], [0.001, -0.02]),
+    ([1e-3, 2e-3, 3e-3], [0.001, 0.02]),
+])
+def test_level_at_refuses_bad_input(levels, values):
+    with pytest.raises(measure.MeasureError):
+        measure.level_at(levels, values, 0.01)

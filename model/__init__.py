@@ -1,0 +1,1 @@
+"""apus-mux channel model"""

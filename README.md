@@ -57,14 +57,20 @@ is given, with the range over the three corners.
 | phase margin of the bias's Vgs-over-R loop | `bias_loop` | at least 60 degrees | 89.1 degrees (ff_hot) | 89.1 to 89.7 |
 | LPF capacitors' gate voltage above threshold | `lpf` | at least 0.4 V | 0.57 V (ff_hot) | 0.57 to 0.59 |
 | bias start-up from a 10 us supply ramp | `startup` | at most 100 us | 11.0 us (ss_cold) | 8.0 to 11.0 |
+| model minus transistor noise, 300 Hz to 5 kHz | `model` | -1 to 1 dB at tt | -0.006 dB (tt) | |
+| controller testbench, failed checks | `ctrl` | 0 | 0 | |
+| controller outputs unknown after reset | `ctrl` | 0 | 0 | |
+| controller routing violations | `flow` | 0 | 0 | |
+| controller setup slack, worse of slow and fast, 5 % derate | `flow` | at least 0 ns | 76.9 ns (slow) | |
+| controller hold slack, worse of slow and fast, 5 % derate | `flow` | at least 0 ns | 0.239 ns (fast) | |
 
 The core alone is judged by `signoff run signoff/core.toml`: zero DRC errors in KLayout's and Magic's decks,
 an LVS match in netgen, and the selected gate's on-resistance from 1.0 to 1.2 V of signal level, at most
 1.4 kOhm, which is 1.10 kOhm at ss_cold and 0.59 to 1.10 kOhm over the corners (`core_ron`, extracted).
 
 The same runs print figures that no row judges. The electrode-referred noise from 300 Hz to 5 kHz, with the
-electrolyte's noise, is 5.65 to 6.29 uVrms. The LNA output is 3.5 to 6.5 mV from vcm_lna 10 us after settle
-falls (`channel`). In the `channel` record, site 4's 1.3 kHz tone reaches the output at -116.3 to -116.4 dB
+electrolyte's noise, is 5.65 to 6.29 uVrms. The LNA output is -0.76 to -0.11 mV from vcm_lna 10 us after settle
+falls (`channel`). In the `channel` record, site 4's 1.3 kHz tone reaches the output at -116.5 to -116.3 dB
 relative to the selected site's gain while site 5 is selected (`other_db`). It is fitted from 3.5 to 12 ms
 together with the selected tone, that tone's second and third harmonics, and a quadratic baseline that takes
 up the output's drift after settle, and it agrees with the `xtalk` bench's -118.5 dB at 1 kHz once scaled to
@@ -72,8 +78,11 @@ up the output's drift after settle, and it agrees with the `xtalk` bench's -118.
 while the ramp itself takes 1 ms (`startup`). The LNA crosses over at 45.5 to 51.0 kHz with settle low and
 at 6.7 to 8.6 MHz with settle high (`loop`). The bias's follower loop crosses over at 1.13 to 1.79 MHz with
 44 to 45 dB of gain margin (`bias_loop`). The filter alone has f0 of 9.29 to 11.73 kHz and Q of 0.706 to
-0.710 (`lpf`, with the bias cell). The crossings of the corners, run once outside CI, are in
-`doc/crossings.rst`.
+0.710 (`lpf`, with the bias cell). The distortion of a 1 kHz tone reaches 1 % at 3.35 to 4.01 mV peak at the
+electrode source (`linearity`). After a 0.3 V electrode step the site gate comes back within 1 mV in 11.8 to
+29.5 s on transistors with ngspice's default gmin, and the model's curve agrees within 0.34 mV (`overload`).
+The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum. The crossings
+of the corners, run once outside CI, are in `doc/crossings.rst`.
 
 ## Drawn core
 
@@ -92,15 +101,20 @@ and `signoff run signoff/core.toml` must see LVS fail with it.
 
 ## Using it
 
-`make test` is what CI runs: the project's own tests, the drawn core (`make layout`), then `signoff run`
-whole on every configuration in `signoff/`, then the list of open items in `signoff/pending`. `make sim` runs the main job, the `channel`
-bench at tt, and prints its figures. `signoff sim signoff/apus_mux.toml BENCH --corner CORNER` runs one bench
-at one corner while you design.
+`make test` is what CI runs: the project's own tests, the drawn core (`make layout`), the controller model
+for the channel run, then `signoff run` whole on every configuration in `signoff/`, then the list of open
+items in `signoff/pending`. `make sim` runs the main job, the `channel` bench at tt, and prints its figures.
+`signoff sim signoff/apus_mux.toml BENCH --corner CORNER` runs one bench at one corner while you design.
 
-The project needs ngspice 45, Magic with the kit's start-up file, Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the
-Python packages), `$PYTHON_EXE` with the klayout module for the layout picture, the sky130A kit under
-`$PDK_ROOT`, and `signoff`, the sign-off tool that judges the
-project. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+Some targets run outside CI. `make flow` takes the controller through the OpenROAD flow alone. `make plots`
+runs the benches behind the datasheet's curves at every corner and redraws them with `doc/plots.py`.
+`make load-sweep` runs `ac` at each corner with 1 to 50 pF on `out`.
+
+The project needs ngspice 45 with its XSPICE `d_cosim` support for Icarus, Icarus Verilog (`iverilog` and
+`vvp`), Yosys with its slang front end, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic with the
+kit's start-up file, Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python
+packages), `$PYTHON_EXE` with the klayout module for the layout picture, the sky130A kit with its
+sky130_fd_sc_hd library under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges the project. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failure is on the pending list, and `SIGNOFF FAIL` means that something failed outside it.
 
 ## Layout of the repository
@@ -109,16 +123,84 @@ every failure is on the pending list, and `SIGNOFF FAIL` means that something fa
 |---|---|
 | `cells/` | one SPICE file a cell: `site`, `core`, `lna`, `lpf`, `bias`, and the top `apus_mux`, which only connects them |
 | `layout/` | the Magic script that draws the core, and the script that makes its picture |
-| `benches/` | ngspice decks, the electrode model, and the scripts that turn their records into figures |
+| `benches/` | ngspice decks, the electrode model, the controller's wrapper for the channel run, and the scripts that turn records into figures |
+| `model/` | the Python model of the channel's noise and overload recovery, with its block decks in `model/decks/` |
+| `rtl/` | the select controller `apus_ctrl` |
+| `tb/` | the controller's testbench, reference model and reset test |
+| `flow/` | the controller's OpenROAD flow: configuration, constraints and the script that runs and times it |
 | `signoff/` | the channel's configuration with the locked limits, the core's configuration, and the pending list |
-| `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the design notes, the crossings and the picture of the drawn core |
+| `tests/` | tests of the measurement, model and flow code, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet with its curves and their script, the design review, the design notes and the crossings |
+
+## Noise model
+
+`model/noise.py` refers every noise source of the channel to the site gate: the electrolyte's R_E through
+the electrode's transfer function, both followers and their current sources, both pseudo-resistors, the
+two transmission gates, the LNA's pair, mirror, second stage and pseudo-resistors, the low-pass filter and
+the bias. It integrates them over 1 to 300 Hz and 300 Hz to 5 kHz and prints each source's share.
+`model/recovery.py` integrates a site gate's relaxation through its pseudo-resistor's measured I-V after an
+electrode step. Every function takes its parameters as arguments (the dataclasses `Site`, `Lna` and
+`Channel`), so you can also evaluate a design point of your own.
+
+The `model` bench (`benches/model_bench.py`) takes those parameters from short simulations of the blocks at
+the corner being run (`model/decks/`): operating points, each device's noise current from block `.noise`,
+the gates' noise, the pseudo-resistors' I-V, and the LNA's and filter's transfers. It never reads the
+channel's own noise result. It then runs the channel's `.noise` and prints `noise_err_db`, the model's noise
+from 300 Hz to 5 kHz against the transistors'. A planted fault, `tests/faults/long_follower.patch`, draws the
+site follower at l=20 instead of l=2. The model's noise then rises from 4.9 to 14.4 uVrms at tt, and
+`signoff run` must see `noise_eap` fail with it.
 
 ## Select controller
 
-The controller `apus_ctrl` is not built yet. It must follow these rules, which its bench will check.
-After reset it holds every select low and settle high, and it ignores requests for 1200 cycles of its
-10 MHz clock, which covers the bias start-up. A request is a one-cycle pulse on `go` with the site on
-`addr[2:0]`, and it is accepted only while `busy` is low. `busy` is high whenever a request would be
-ignored: for the 1200 cycles after reset and from an accepted request until settle falls. A change breaks
-for one cycle, makes the new select and holds settle for SETTLE cycles (default 60) counted from the make.
+`apus_ctrl` (`rtl/apus_ctrl.sv`) drives the core's site selects and the LNA's settle pin from a 10 MHz clock.
+After reset it holds every select low and settle high, and it ignores requests for 1200 cycles (120 us),
+which covers the bias start-up. You request a site with a one-cycle pulse on `go` and the site on `addr`.
+The request is taken only while `busy` is low. The controller then breaks for one cycle with every select
+low, makes the new select, and holds settle high for SETTLE cycles counted from the make. Settle and busy
+fall together. A request for the site already selected gets the same break, make and settle. Until the
+first request is served, settle stays high and no site is selected. Reset is asserted asynchronously and
+returns the controller to its state after reset at any time, also in the middle of a change.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 10 MHz clock |
+| rst_n | in | reset, active low, asserted asynchronously |
+| go | in | request, a one-cycle pulse sampled on the rising edge |
+| addr[2:0] | in | site of the request, sampled with go |
+| sel[7:0] | out | site selects, one-hot or zero |
+| settle | out | LNA and filter settle, high after reset and through each change |
+| busy | out | high while a request would be ignored |
+
+| step | rising edge | sel | settle | busy |
+|---|---|---|---|---|
+| reset asserted | none (asynchronous) | zero | high | high |
+| start-up hold | 1 to 1199 after release | zero | high | high |
+| hold ends, a go sampled here is still ignored | 1200 after release | zero | high | low |
+| request taken (go high while busy is low) | A | zero (break) | high | high |
+| make | A + 1 | site of addr | high | high |
+| settle ends | A + 1 + SETTLE | site of addr | low | low |
+
+HOLD is 1200 and SETTLE is 60 (6 us), both parameters. SETTLE must be at least 1.
+
+The `ctrl` bench (`benches/ctrl.py`) runs two testbenches in Icarus. `tb/apus_ctrl_tb.sv` compares the RTL
+every cycle with a reference model written from the rules above (`tb/apus_ctrl_ref.sv`), checks the rules
+directly, and runs directed cases (go during the start-up hold, go during a change, back-to-back requests,
+the same site twice, reset in the middle of a change) and a fixed-seed random sequence. It prints
+`failures`. `tb/apus_ctrl_reset_tb.sv` starts with every input unknown and prints `reset_unknowns`, the
+output bits that are unknown after reset. A planted fault, `tests/faults/settle_from_break.patch`, counts
+settle from the break, and `signoff run` must see `ctrl_bench` fail with it.
+
+In the `channel` bench the controller itself drives the pins. `benches/channel_ctrl.sv` wraps it with the
+clock and the requests (site 4 after the start-up hold, site 5 at 1 ms), and ngspice runs it in Icarus
+through `d_cosim`. Its outputs reach the pins through bridges with 1 ns edges and the rig's 1 kOhm. The
+wrapper is compiled by `make` into `build/ctrl/channel_ctrl.vvp` before signoff runs.
+
+## Controller layout
+
+`make flow` runs `flow/run.py`, which takes the controller through the stock OpenROAD flow on sky130hd and
+writes everything under `build/flow/`. The flow repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) libraries. The script then times the routed block with its extracted parasitics at each
+library alone, with a 5 % derate on cells and nets, and prints each figure as the worse of the two. The
+clock period is 100 ns. Port delays count from the mean clock arrival: inputs 0.5 to 20 ns and outputs 0 to
+20 ns, with 50 fF on each output. The die is 100 by 100 um. `signoff` runs the same script as the `flow`
+bench, which takes about 1.5 minutes.

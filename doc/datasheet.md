@@ -1,0 +1,194 @@
+# apus-mux datasheet
+
+apus-mux is an eight-site multiplexed recording channel for extracellular neural signals, built in SKY130
+(sky130A, 1.8 V devices). It amplifies action potentials of about 10 uVrms from capacitively coupled
+electrodes by 40 dB over a 1 Hz to 10 kHz band, with 5 uVrms or less of noise referred to the site gate from
+300 Hz to 5 kHz. Each site is a pfet source follower whose gate is the electrode plate. A blind reference site
+of the same design, coupled to the bath by 2.57 pF, makes the channel pseudo-differential, so a disturbance
+on the supply or the bias reaches both amplifier inputs alike and is rejected. A select controller,
+`apus_ctrl`, switches between sites with a break, a make and a settle time.
+
+## Block diagram
+
+```
+ electrode k                        nine sites, all biased      core (drawn)                  lna                        lpf
+ vin-R_E-C_D-C_H-C_T--ek--[site k]--ok--TG k--+                       C1   +--C2, Rpr, settle--+
+                                  ...         +--mo------------------||--gn-+--[-  two-stage   ]-+--outl--||--[gm-C, 10 kHz]--out
+ bath--||--gref--[site ref]--oref--TG on------mr---------------------||--gp-+--[+  Miller OTA ]     C_ac  Rpr to vcm
+       Cref 2.57 pF MIM                                               C1   +--C2 to VSS, Rpr and settle to vcm_lna
+ bias: beta multiplier with start-up, feeding vb, vbt, vbo, vbf, vcm_lna and vcm
+
+ apus_ctrl (10 MHz): clk, rst_n, go, addr[2:0] in; sel[7:0], settle, busy out
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| e0 to e7 | analog in | electrode plates, each the gate of its site's follower |
+| bath | analog in | bath (reference electrode), the bottom plate of the reference site's 2.57 pF |
+| sel0 to sel7 | digital in | one-hot site select, from `apus_ctrl` |
+| settle | digital in | holds the LNA and filter inputs at their common modes, from `apus_ctrl` |
+| out | analog out | channel output, resting at vcm |
+| vcm | analog out | output common mode, about 1.1 V |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+The controller's pins are listed in the README's "Select controller" section.
+
+## Operating conditions
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| supply VDD | 1.62 | 1.98 | V |
+| temperature | 0 | 70 | C |
+| load on out | | 1 | pF |
+| controller clock | | 10 | MHz |
+| electrode | R_E 125 kOhm, then C_D 35.9 pF, C_H 17.3 pF and C_T 3.3 pF in series | | |
+
+The electrode values are those of Table 1 of "Detection of <12 uVrms Extracellular Action Potential and
+Local Field Potential by Optimum Design of a Single Pixel Electrolyte-Oxide-MOSFET Interface in CMOS 28 nm"
+(Section 2). Every figure below is taken with that electrode model on each site.
+
+## Electrical characteristics
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff,
+1.98 V, 70 C, resistors and capacitors low). Typical is tt, and minimum and maximum are taken over the three
+corners. Unless a row says otherwise, the figures come from the bench named, run by
+`signoff run signoff/apus_mux.toml`, with the core extracted from its layout (capacitance only) and the
+sites, LNA, low-pass filter and bias simulated from their schematics.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| gain, electrode source to out | 1 kHz | 40.22 | 40.38 | 40.49 | dB | `ac` |
+| gain, whole channel in transient | 100 uV at 1 kHz, controller driving the pins | 40.22 | 40.38 | 40.49 | dB | `channel` |
+| upper -3 dB frequency | 1 pF on out | 9.02 | 10.05 | 11.37 | kHz | `ac` |
+| lower -3 dB frequency | default gmin (see below) | 0.71 | 0.82 | 2.42 | Hz | `ac` |
+| noise at the site gate, 300 Hz to 5 kHz | electrolyte excluded | 4.75 | 4.93 | 5.29 | uVrms | `noise` |
+| noise at the site gate, 1 to 300 Hz | electrolyte excluded | 5.45 | 5.65 | 6.01 | uVrms | `noise` |
+| noise at the electrode source, 300 Hz to 5 kHz | electrolyte included | 5.65 | 5.87 | 6.29 | uVrms | `noise` |
+| model noise minus transistor noise, 300 Hz to 5 kHz | | -0.08 | -0.006 | +0.10 | dB | `model` (tt in `signoff run`, the others with `signoff sim --corner`) |
+| supply rejection from VDD, input-referred | 1 kHz | 66.6 | 86.1 | 86.1 | dB | `psrr` |
+| supply rejection, 20 mismatch samples | 1 kHz, tt | 80.7 | | 98.4 | dB | `psrr` |
+| crosstalk from an unselected site | 1 kHz, worst of seven | -118.6 | -118.5 | -118.5 | dB | `xtalk` |
+| total harmonic distortion | 1 mV peak at 1 kHz | 0.040 | 0.043 | 0.063 | % | `linearity` |
+| input for 1 % distortion | 1 kHz, peak at the electrode source | 3.35 | 3.98 | 4.01 | mV | `linearity` |
+| LNA output offset 10 us after settle falls | site change from 4 to 5 | -0.76 | -0.16 | -0.11 | mV | `channel` |
+| supply current | tt, idle, all nine sites biased | | 65.2 | | uA | `idd` |
+| bias start-up from a 10 us supply ramp | to within 5 % | 8.0 | 10.3 | 11.0 | us | `startup` |
+| LNA phase margin | lower of settle low and high | 93.4 | 94.9 | 94.9 | degrees | `loop` |
+| LNA unity-gain frequency | settle low | 45.5 | 48.9 | 51.0 | kHz | `loop` |
+| overload recovery to 1 mV | 0.3 V electrode step, default gmin | 11.8 | 29.0 | 29.5 | s | `overload` (transistors and model agree within 0.34 mV) |
+
+The electrode-referred noise includes the electrolyte's own 4kTR noise, 3.09 uVrms at the gate at tt
+(`model`). The lower corner and the overload recovery are both set by the TOhm pseudo-resistors, beside
+which ngspice's default gmin of 1 pS carries much of the current. With gmin at 1e-15 the lower corner moves
+from 0.83 to 0.014 Hz at tt and from 2.4 to 1.5 Hz at ff_hot (`ac` deck run once outside CI), and the
+recovery to 1 mV takes 23.4 s at ff_hot and about 2200 s at tt (the model with its gate I-V swept at gmin
+1e-15, run once outside CI). At ss_cold that sweep does not converge. Treat the recovery times as lower
+bounds. With the pseudo-resistors alone, an overload at the plate can leave a site offset for more than half
+an hour at tt.
+
+## Typical curves
+
+![Gain against frequency at the three corners](gain.png)
+
+The gain from the electrode source to `out` at the three corners (`ac`). The grey band is 38 to 42 dB.
+
+![Gate-referred noise density with the model's contributors](noise_density.png)
+
+The noise density at the site gate at tt. The transistors' `.noise` and the model's total lie on one line, and
+the model's main contributors are drawn below them (`model`). The shaded band is 300 Hz to 5 kHz.
+
+![Supply rejection against frequency](rejection.png)
+
+Supply rejection from VDD, referred to the input, at the three corners and in 20 mismatch samples at tt
+(`psrr`).
+
+![Site change driven by the controller](site_change.png)
+
+A site change from 4 to 5 in the whole-channel run at tt (`channel`). `apus_ctrl` runs in Icarus inside
+ngspice and drives the pins through 1 kOhm. sel4 falls at the break, sel5 rises one clock cycle later, and
+settle falls 60 cycles after the make. The pins move 3 us after the controller's own time, a simulation
+delay that keeps ngspice from retaking a step behind Icarus.
+
+![Site gate recovery after a 0.3 V electrode step](recovery.png)
+
+The site gate after a 0.3 V step at the electrode source, on transistors and in the model, at the three
+corners (`overload`, default gmin).
+
+![The drawn core](core_layout.png)
+
+The drawn core (mux, reference gate and LNA input pair), built by `make layout`.
+
+The curves are drawn by `doc/plots.py` from the benches' own records. `make plots` runs those benches at
+every corner with `signoff sim` and redraws them.
+
+## Noise contributors
+
+The model (`model/noise.py`) refers every noise source of the channel to the site gate. At tt it gives
+4.92 uVrms from 300 Hz to 5 kHz against 4.93 uVrms on transistors (`model`).
+
+| source | 300 Hz to 5 kHz, uVrms | share of power |
+|---|---|---|
+| selected follower | 2.57 | 27.3 % |
+| reference follower | 2.57 | 27.3 % |
+| LNA input pair | 2.51 | 26.0 % |
+| LNA mirror and its resistors | 1.26 | 6.5 % |
+| selected current source | 1.16 | 5.6 % |
+| reference current source | 1.16 | 5.6 % |
+| bias | 0.46 | 0.9 % |
+| low-pass filter | 0.31 | 0.4 % |
+| each transmission gate | 0.23 | 0.2 % |
+| every other source | under 0.1 | |
+
+The reference site doubles the followers' noise power, which is the price of the supply rejection.
+
+## Output load
+
+The upper corner is set by the gm-C filter, whose last integrator drives `out`. A load above 1 pF adds to
+its integrating capacitance and lowers the corner (`make load-sweep`, `ac` at each corner and load).
+
+| load on out | f_high at tt (kHz) | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 pF | 10.05 | 9.02 | 11.37 |
+| 5 pF | 9.95 | 8.93 | 11.26 |
+| 10 pF | 9.59 | 8.61 | 10.85 |
+| 20 pF | 8.74 | 7.86 | 9.89 |
+| 50 pF | 6.89 | 6.19 | 7.80 |
+
+Up to 10 pF the band stays within 8 to 13 kHz at every corner. At 20 pF it falls below 8 kHz at ss_cold, so
+buffer `out` if it drives more than 10 pF.
+
+## Input range
+
+The distortion of a 1 kHz tone rises mostly through its second harmonic, from 0.04 % at 1 mV peak to 1 % at
+3.4 to 4.0 mV peak at the electrode source, which is 0.3 to 0.4 V peak at `out` (`linearity`). Action
+potentials and field potentials of up to about 1 mV stay well inside this range.
+
+## Power-up and site changes
+
+At power-up the bias starts in about 11 us at most. Hold `apus_ctrl` in reset until the supply is up. After
+reset it keeps settle high and ignores requests for 120 us, which covers the bias start-up at every corner.
+Then request a site with a one-cycle pulse on `go` while `busy` is low. The controller breaks for one cycle,
+makes the new select and holds settle for 6 us, and the channel records 10 us after settle falls with an
+output offset under 1 mV. settle does not clear an overload held on a site gate, which relaxes only through
+its pseudo-resistor (see the recovery row above).
+
+| controller figure | value |
+|---|---|
+| start-up hold after reset | 1200 cycles, 120 us |
+| break | 1 cycle, 100 ns |
+| settle after the make | 60 cycles, 6 us |
+| setup slack, worse of ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | 76.9 ns |
+| hold slack, same corners | 0.239 ns |
+| routing violations | 0 |
+| area on sky130hd | 211 cells (27 flip-flops, 77 taps), 1574 um^2, in a 100 by 100 um die |
+
+The slack and violation figures come from the `flow` bench (the stock OpenROAD flow on sky130hd, timed
+with extracted parasitics). The area comes from the same flow's reports.
+
+## Limits of this data
+
+Every figure is a simulation. The core is extracted for capacitance only, and the other blocks have no
+layout yet, so their wiring is estimated in their schematics. ngspice's devices are silent in a transient,
+so the noise figures come from `.noise` at the operating point.
