@@ -21,10 +21,20 @@ check-tools:
 # drawn core; Magic exits 0 after a script error, so the GDS is removed first and checked after
 layout: build/layout/core.gds
 
+# Magic's log goes whole to core.log. Only the script's own lines and error lines are shown, with the
+# log's tail on failure, and a GDS written before an error is removed so that make does not keep it.
 build/layout/core.gds: layout/core.tcl
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
-	test -s $@
+	mkdir -p $(@D)
+	@echo "magic layout/core.tcl >$(@D)/core.log"
+	@status=0; \
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null >$(@D)/core.log 2>&1 || status=1; \
+	grep -Ei -e '^core: ' -e '\<(error|fatal)\>' $(@D)/core.log; \
+	if grep -Eqi '\<(error|fatal)\>' $(@D)/core.log; then status=1; fi; \
+	test -s $@ || { echo "Error: Magic wrote no $@"; status=1; }; \
+	if [ $$status -ne 0 ]; then \
+	  echo "== last 40 lines of $(@D)/core.log"; tail -n 40 $(@D)/core.log; rm -f $@; exit 1; \
+	fi
 
 # picture of the drawn core for the README, committed
 picture: build/layout/core.gds
@@ -58,14 +68,14 @@ load-sweep: check-tools layout
 
 # controller through the stock OpenROAD flow; signoff runs it as the flow bench
 flow:
-	$(PYTHON) flow/run.py
+	$(PYTHON) -m flow.run
 
 # datasheet curves from the benches at every corner; outside CI, the PNG files are committed
 plots: check-tools layout build/ctrl/channel_ctrl.vvp
 	for bench in ac psrr model channel overload; do \
 	  signoff sim signoff/apus_mux.toml $$bench || exit 1; \
 	done
-	$(PYTHON) doc/plots.py build/signoff doc
+	$(PYTHON) -m doc.plots build/signoff doc
 
 clean:
 	rm -rf build

@@ -5,16 +5,13 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import numpy as np
 
+from model import blocks, ngspice, noise, recovery
+from model.errors import ModelError, measure
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
-
-from model import blocks, ngspice, noise, recovery  # noqa: E402
-from model.errors import ModelError, measure  # noqa: E402
-
 DECKS = os.path.join(ROOT, "model", "decks")
 SWEEP = "dec 20 0.01 10k"
 STEP = 0.3

@@ -8,9 +8,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-
 import measure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -176,7 +173,7 @@ def recovery(root, folder):
 
 def main():
     if len(sys.argv) != 3:
-        fail("usage: plots.py SIGNOFF_BUILD_FOLDER OUTPUT_FOLDER")
+        fail("usage: python3 -m doc.plots SIGNOFF_BUILD_FOLDER OUTPUT_FOLDER")
     root, folder = sys.argv[1:]
     if not os.path.isdir(root):
         fail(f"{root} is not a folder")

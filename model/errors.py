@@ -1,11 +1,6 @@
 """Model errors"""
 
-import os
-import sys
-
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
-
-import measure  # noqa: E402
+import measure
 
 
 class ModelError(measure.MeasureError):

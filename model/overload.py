@@ -3,14 +3,11 @@
 import csv
 import math
 import os
-import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-
-from model import ngspice, noise, recovery  # noqa: E402
-from model.errors import ModelError, measure  # noqa: E402
+from model import ngspice, noise, recovery
+from model.errors import ModelError, measure
 
 STEP_TIME = 10e-3
 STEP = 0.3

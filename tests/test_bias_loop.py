@@ -1,13 +1,7 @@
-import os
-import sys
-
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-
-import bias_loop  # noqa: E402
-import measure  # noqa: E402
+import measure
+from benches import bias_loop
 
 BIAS = """\
 .subckt bias vb vbt vbo vbf vcm_lna vcm VDD VSS

@@ -1,13 +1,7 @@
-import os
-import sys
-
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-
-import ctrl  # noqa: E402
-import measure  # noqa: E402
+import measure
+from benches import ctrl
 
 RUN = """\
 ctrl_tb: case start-up hold

@@ -1,12 +1,6 @@
-import os
-import sys
-
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "flow"))
-
-import run  # noqa: E402
+from flow import run
 
 DRC = """\
 violation type: Metal Spacing

@@ -6,10 +6,9 @@ import sys
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure
 
-import measure  # noqa: E402
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def log_grid(low, high, per_decade=50):
@@ -211,9 +210,9 @@ def test_read_columns(tmp_path):
 
 # post scripts end to end
 
-def run_post(script, folder):
+def run_post(module, folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", script)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", f"benches.{module}"], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
 
@@ -224,7 +223,7 @@ def test_noise_post_refers_through_the_gate_transfer(tmp_path):
     np.savetxt(tmp_path / "noise_electrode.dat", np.column_stack((frequency, np.full_like(frequency, 2e-6))))
     np.savetxt(tmp_path / "transfer.dat", np.column_stack((frequency, np.full_like(frequency, 100.0),
                                                           frequency, np.full_like(frequency, 50.0))))
-    result = run_post("noise_post.py", tmp_path)
+    result = run_post("noise_post", tmp_path)
     assert result.returncode == 0, result.stdout
     figures = measure.figures_from_log(result.stdout, ["vn_eap_uv", "vn_lfp_uv", "vn_eap_electrode_uv"])
     assert figures["vn_eap_uv"] == pytest.approx(0.01 * math.sqrt(4700), rel=1e-3)
@@ -233,7 +232,7 @@ def test_noise_post_refers_through_the_gate_transfer(tmp_path):
 
 
 def test_noise_post_fails_without_its_files(tmp_path):
-    result = run_post("noise_post.py", tmp_path)
+    result = run_post("noise_post", tmp_path)
     assert result.returncode != 0 and result.stdout.startswith("Error:")
 
 
@@ -248,7 +247,7 @@ def channel_record(folder, gain, leak_db, drift):
 
 def test_channel_post_known_gain(tmp_path):
     channel_record(tmp_path, 100, -80, lambda time: 0.02 * time - 3 * time ** 2)
-    result = run_post("channel_post.py", tmp_path)
+    result = run_post("channel_post", tmp_path)
     assert result.returncode == 0, result.stdout
     figures = measure.figures_from_log(result.stdout, ["gain_db", "other_db"])
     assert figures["gain_db"] == pytest.approx(40.0, abs=0.01)
@@ -257,7 +256,7 @@ def test_channel_post_known_gain(tmp_path):
 
 def test_channel_post_reads_a_leak_through_the_settle_drift(tmp_path):
     channel_record(tmp_path, 50, -70, lambda time: 0.2e-3 * np.exp(-(time - 1e-3) / 5e-3))
-    result = run_post("channel_post.py", tmp_path)
+    result = run_post("channel_post", tmp_path)
     assert result.returncode == 0, result.stdout
     figures = measure.figures_from_log(result.stdout, ["gain_db", "other_db"])
     assert figures["gain_db"] == pytest.approx(20 * math.log10(50), abs=0.01)
@@ -267,16 +266,16 @@ def test_channel_post_reads_a_leak_through_the_settle_drift(tmp_path):
 def test_channel_post_fails_on_a_short_record(tmp_path):
     time = np.linspace(0, 10e-3, 5001)
     np.savetxt(tmp_path / "channel.dat", np.column_stack((time, np.full_like(time, 1.1))))
-    result = run_post("channel_post.py", tmp_path)
+    result = run_post("channel_post", tmp_path)
     assert result.returncode != 0 and result.stdout.startswith("Error:")
 
 
 def test_xtalk_post_fails_on_a_missing_site(tmp_path):
     (tmp_path / "run.log").write_text("".join(f"xtalk_site{site} = -70\n" for site in (0, 1, 2, 4, 5, 6)))
-    result = run_post("xtalk_post.py", tmp_path)
+    result = run_post("xtalk_post", tmp_path)
     assert result.returncode != 0
     (tmp_path / "run.log").write_text("".join(f"xtalk_site{site} = {-70 - site}\n" for site in (0, 1, 2, 4, 5, 6, 7)))
-    result = run_post("xtalk_post.py", tmp_path)
+    result = run_post("xtalk_post", tmp_path)
     assert "xtalk_db = -70.000" in result.stdout
 
 

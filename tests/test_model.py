@@ -1,19 +1,13 @@
 """Tests of the channel model, its bench and the overload comparison"""
 
 import math
-import os
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-
-import model_bench  # noqa: E402
-from model import blocks, ngspice, noise, overload, recovery  # noqa: E402
-from model.errors import ModelError  # noqa: E402
+from benches import model_bench
+from model import blocks, ngspice, noise, overload, recovery
+from model.errors import ModelError
 
 GRID = np.geomspace(1, 10e3, 801)
 KT4 = 4 * 1.380649e-23 * 300.15
