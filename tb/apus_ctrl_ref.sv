@@ -4,7 +4,8 @@
 
 module apus_ctrl_ref #(
     parameter int HOLD = 1200,
-    parameter int SETTLE = 60
+    parameter int SETTLE = 60,
+    parameter int RELEASE = 20
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -12,11 +13,12 @@ module apus_ctrl_ref #(
     input  logic [2:0] addr,
     output logic [7:0] sel,
     output logic       settle,
+    output logic       gate_reset,
     output logic       busy
 );
 
     // Time is kept as the number of rising edges since reset was released. A change is
-    // described by the edge of its make alone, from which break, make and settle follow.
+    // described by the edge of its make alone, from which break, make, gate reset and settle follow.
     longint edge_count;
     longint make_edge;
     logic [2:0] site;
@@ -46,6 +48,9 @@ module apus_ctrl_ref #(
             sel = 8'(1) << site;
 
         settle = (make_edge < 0) || (edge_count < make_edge + SETTLE);
+
+        // high from the break, where make_edge is set, to RELEASE edges before settle falls
+        gate_reset = (edge_count < HOLD) || (make_edge >= 0 && edge_count < make_edge + SETTLE - RELEASE);
     end
 
 endmodule

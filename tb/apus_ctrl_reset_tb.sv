@@ -17,6 +17,7 @@ module apus_ctrl_reset_tb;
 
     logic [7:0] sel;
     logic       settle;
+    logic       gate_reset;
     logic       busy;
 
     int unknowns = 0;
@@ -24,7 +25,7 @@ module apus_ctrl_reset_tb;
 
     apus_ctrl #(.HOLD(HOLD), .SETTLE(SETTLE)) dut (
         .clk(clk), .rst_n(rst_n), .go(go), .addr(addr),
-        .sel(sel), .settle(settle), .busy(busy)
+        .sel(sel), .settle(settle), .gate_reset(gate_reset), .busy(busy)
     );
 
     // start the clock from unknown
@@ -43,13 +44,16 @@ module apus_ctrl_reset_tb;
                 count++;
         if ($isunknown(settle))
             count++;
+        if ($isunknown(gate_reset))
+            count++;
         if ($isunknown(busy))
             count++;
         checks++;
         if (count > 0) begin
             if (unknowns < 40)
-                $display("ctrl_reset_tb: %0d unknown output bits at %0t, %s: sel %b settle %b busy %b",
-                         count, $time, where, sel, settle, busy);
+                $display({"ctrl_reset_tb: %0d unknown output bits at %0t, %s: ",
+                          "sel %b settle %b gate_reset %b busy %b"},
+                         count, $time, where, sel, settle, gate_reset, busy);
             unknowns += count;
         end
     endtask
@@ -128,7 +132,7 @@ module apus_ctrl_reset_tb;
         rst_n = 1'b1;
         check_cycles(20, "after a short reset");
 
-        $display("ctrl_reset_tb: %0d checks of 10 output bits", checks);
+        $display("ctrl_reset_tb: %0d checks of 11 output bits", checks);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
     end

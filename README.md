@@ -107,7 +107,10 @@ items in `signoff/pending`. `make sim` runs the main job, the `channel` bench at
 `signoff sim signoff/apus_mux.toml BENCH --corner CORNER` runs one bench at one corner while you design.
 
 Some targets run outside CI. `make flow` takes the controller through the OpenROAD flow alone. `make plots`
-runs the benches behind the datasheet's curves at every corner and redraws them with `doc/plots.py`.
+runs the benches behind the datasheet's curves at every corner and redraws them with
+`python3 -m doc.plots build/signoff doc`. Every Python script is run as a module from the project root, as
+`signoff` and the Makefile do (`python3 -m benches.ctrl`, `python3 -m model.overload`, `python3 -m flow.run`),
+and the tests with `python3 -m pytest -q tests`.
 `make load-sweep` runs `ac` at each corner with 1 to 50 pF on `out`.
 
 The project needs ngspice 45 with its XSPICE `d_cosim` support for Icarus, Icarus Verilog (`iverilog` and
@@ -124,6 +127,7 @@ every failure is on the pending list, and `SIGNOFF FAIL` means that something fa
 | `cells/` | one SPICE file a cell: `site`, `core`, `lna`, `lpf`, `bias`, and the top `apus_mux`, which only connects them |
 | `layout/` | the Magic script that draws the core, and the script that makes its picture |
 | `benches/` | ngspice decks, the electrode model, the controller's wrapper for the channel run, and the scripts that turn records into figures |
+| `measure.py` | the measurements shared by the benches' scripts, the model, the datasheet's curves and the tests |
 | `model/` | the Python model of the channel's noise and overload recovery, with its block decks in `model/decks/` |
 | `rtl/` | the select controller `apus_ctrl` |
 | `tb/` | the controller's testbench, reference model and reset test |
@@ -152,14 +156,17 @@ site follower at l=20 instead of l=2. The model's noise then rises from 4.9 to 1
 
 ## Select controller
 
-`apus_ctrl` (`rtl/apus_ctrl.sv`) drives the core's site selects and the LNA's settle pin from a 10 MHz clock.
-After reset it holds every select low and settle high, and it ignores requests for 1200 cycles (120 us),
-which covers the bias start-up. You request a site with a one-cycle pulse on `go` and the site on `addr`.
-The request is taken only while `busy` is low. The controller then breaks for one cycle with every select
-low, makes the new select, and holds settle high for SETTLE cycles counted from the make. Settle and busy
-fall together. A request for the site already selected gets the same break, make and settle. Until the
-first request is served, settle stays high and no site is selected. Reset is asserted asynchronously and
-returns the controller to its state after reset at any time, also in the middle of a change.
+`apus_ctrl` (`rtl/apus_ctrl.sv`) drives the core's site selects, the sites' gate reset and the LNA's settle
+pin from a 10 MHz clock. After reset it holds every select low and settle and gate_reset high, and it ignores
+requests for 1200 cycles (120 us), which covers the bias start-up. gate_reset falls with busy at the end of
+this hold. You request a site with a one-cycle pulse on `go` and the site on `addr`. The request is taken
+only while `busy` is low. The controller then breaks for one cycle with every select low and gate_reset
+high, makes the new select, and holds settle high for SETTLE cycles counted from the make. Settle and busy
+fall together. gate_reset falls RELEASE cycles before settle, so that the LNA's settle removes the charge
+that the gate switches inject when they open. A request for the site already selected gets the same break,
+make, gate reset and settle. Until the first request is served, settle stays high, gate_reset is low and no
+site is selected. Reset is asserted asynchronously and returns the controller to its state after reset at
+any time, also in the middle of a change.
 
 | port | direction | function |
 |---|---|---|
@@ -169,26 +176,33 @@ returns the controller to its state after reset at any time, also in the middle 
 | addr[2:0] | in | site of the request, sampled with go |
 | sel[7:0] | out | site selects, one-hot or zero |
 | settle | out | LNA and filter settle, high after reset and through each change |
+| gate_reset | out | switches from every site gate to VSS, high after reset and from each break to RELEASE cycles before settle falls |
 | busy | out | high while a request would be ignored |
 
-| step | rising edge | sel | settle | busy |
-|---|---|---|---|---|
-| reset asserted | none (asynchronous) | zero | high | high |
-| start-up hold | 1 to 1199 after release | zero | high | high |
-| hold ends, a go sampled here is still ignored | 1200 after release | zero | high | low |
-| request taken (go high while busy is low) | A | zero (break) | high | high |
-| make | A + 1 | site of addr | high | high |
-| settle ends | A + 1 + SETTLE | site of addr | low | low |
+| step | rising edge | sel | settle | gate_reset | busy |
+|---|---|---|---|---|---|
+| reset asserted | none (asynchronous) | zero | high | high | high |
+| start-up hold | 1 to 1199 after release | zero | high | high | high |
+| hold ends, a go sampled here is still ignored | 1200 after release | zero | high | low | low |
+| request taken (go high while busy is low) | A | zero (break) | high | high | high |
+| make | A + 1 | site of addr | high | high | high |
+| gate reset released | A + 1 + SETTLE - RELEASE | site of addr | high | low | high |
+| settle ends | A + 1 + SETTLE | site of addr | low | low | low |
 
-HOLD is 1200 and SETTLE is 60 (6 us), both parameters. SETTLE must be at least 1.
+HOLD is 1200, SETTLE is 60 (6 us) and RELEASE is 20 (2 us), all parameters. RELEASE must be at least 1 and
+less than SETTLE, and elaboration stops with an error otherwise.
 
 The `ctrl` bench (`benches/ctrl.py`) runs two testbenches in Icarus. `tb/apus_ctrl_tb.sv` compares the RTL
 every cycle with a reference model written from the rules above (`tb/apus_ctrl_ref.sv`), checks the rules
-directly, and runs directed cases (go during the start-up hold, go during a change, back-to-back requests,
-the same site twice, reset in the middle of a change) and a fixed-seed random sequence. It prints
-`failures`. `tb/apus_ctrl_reset_tb.sv` starts with every input unknown and prints `reset_unknowns`, the
-output bits that are unknown after reset. A planted fault, `tests/faults/settle_from_break.patch`, counts
-settle from the break, and `signoff run` must see `ctrl_bench` fail with it.
+directly, and runs directed cases and a fixed-seed random sequence. The directed cases are go during the
+start-up hold, go during a change (also on the edge where gate_reset falls), back-to-back requests, the same
+site twice, and reset in the middle of a change, both while gate_reset is high and after it has fallen.
+Back-to-back requests, the same site twice and the first request after the resets are followed through the
+break, the last cycle with gate_reset high, the first with it low and the end of settle. The testbench
+prints `failures`. `tb/apus_ctrl_reset_tb.sv` starts with every input unknown and prints `reset_unknowns`,
+the output bits (11 in all) that are unknown after reset. A planted fault,
+`tests/faults/settle_from_break.patch`, counts settle and the gate reset from the break, and `signoff run`
+must see `ctrl_bench` fail with it.
 
 In the `channel` bench the controller itself drives the pins. `benches/channel_ctrl.sv` wraps it with the
 clock and the requests (site 4 after the start-up hold, site 5 at 1 ms), and ngspice runs it in Icarus
@@ -197,7 +211,7 @@ wrapper is compiled by `make` into `build/ctrl/channel_ctrl.vvp` before signoff 
 
 ## Controller layout
 
-`make flow` runs `flow/run.py`, which takes the controller through the stock OpenROAD flow on sky130hd and
+`make flow` runs `python3 -m flow.run`, which takes the controller through the stock OpenROAD flow on sky130hd and
 writes everything under `build/flow/`. The flow repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff,
 -40 C, 1.95 V) libraries. The script then times the routed block with its extracted parasitics at each
 library alone, with a 5 % derate on cells and nets, and prints each figure as the worse of the two. The
