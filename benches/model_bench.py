@@ -154,7 +154,7 @@ def vectors_of(path, elements):
 
 def site_stage(bench):
     site = bench.cells["site"]
-    follower, source = site.element("xf"), site.element("xs")
+    follower, source, reset = site.element("xf"), site.element("xs"), site.element("xreset")
     pseudo = blocks.matching(site, r"xr\d+")
     references = blocks.capacitors_between(bench.top, "gref", "bath")
     if not references:
@@ -221,10 +221,20 @@ def site_stage(bench):
             gm=gm, conductance=conductance, bootstrapped=bootstrapped, grounded=grounded, leak=leak,
             follower=density(paths[label], [follower], out),
             source=density(paths[label], [source], out),
-            pseudo=density(paths[label], pseudo, gate))
+            pseudo=density(paths[label], pseudo, gate),
+            reset=density(paths[label], [reset], gate))
         print(f"model: {label} site: gm {gm * 1e6:.2f} uS, g_out {conductance * 1e9:.1f} nS, "
               f"gate {capacitance * 1e15:.1f} fF (bootstrapped {bootstrapped * 1e15:.1f} fF, "
               f"grounded {grounded * 1e15:.1f} fF), {leak * 1e12:.3g} pS to ground")
+
+        # report the gate currents, and say so when the PDK gives the off switch no noise at all
+        pseudo_current, reset_current = (math.sqrt(current.at(10.0))
+                                         for current in (sites[label].pseudo, sites[label].reset))
+        print(f"model: {label} site: current noise into the gate at 10 Hz, pseudo-resistor "
+              f"{pseudo_current:.3g} A/rtHz, reset switch {reset_current:.3g} A/rtHz")
+        if reset_current == 0:
+            print(f"model: {label} site: ngspice gives the off reset switch {reset.model} no noise at all, "
+                  f"so the model carries it at zero")
     print(f"model: reference capacitor {couplings['reference'].capacitance * 1e12:.3f} pF, electrode "
           f"{couplings['selected'].capacitance * 1e12:.3f} pF behind {couplings['selected'].resistance / 1e3:g} kOhm")
 

@@ -136,16 +136,17 @@ def electrode(resistance=125e3, diffuse=35.9e-12, helmholtz=17.3e-12, oxide=3.3e
 
 @dataclass(frozen=True)
 class Site:
-    """A source follower whose gate is a site's plate, with its current source and pseudo-resistor."""
+    """A source follower whose gate is a site's plate, with its current source, pseudo-resistor and reset switch."""
 
     gm: float                # follower, S
     conductance: float       # follower and current source at the output, S
     bootstrapped: float      # gate to source and well (C_gs + C_gb), F
-    grounded: float          # gate to ground (C_gd, pseudo-resistor, wire), F
+    grounded: float          # gate to ground (C_gd, pseudo-resistor, reset switch, wire), F
     leak: float              # gate to ground, S
     follower: Density        # drain current, A^2/Hz
     source: Density          # drain current, A^2/Hz
     pseudo: Density          # pseudo-resistor current into the gate, A^2/Hz
+    reset: Density           # reset switch current into the gate, off, A^2/Hz
 
     def __post_init__(self):
         _check(self, positive=("gm",), non_negative=("conductance", "bootstrapped", "grounded", "leak"))
@@ -191,6 +192,7 @@ def site_noise(frequency, coupling, site):
         "follower": site.follower.at(frequency) * at_output,
         "current source": site.source.at(frequency) * at_output,
         "pseudo-resistor": site.pseudo.at(frequency) * at_gate,
+        "gate reset": site.reset.at(frequency) * at_gate,
     }
 
 
@@ -330,6 +332,8 @@ def sources(frequency, channel):
         "reference current source": reference["current source"] * to_own,
         "site pseudo-resistor": own["pseudo-resistor"],
         "reference pseudo-resistor": reference["pseudo-resistor"] * to_own,
+        "site gate reset": own["gate reset"],
+        "reference gate reset": reference["gate reset"] * to_own,
         "selected gate": channel.gate.at(frequency) * at_mo,
         "reference gate": channel.reference_gate.at(frequency) * at_mo,
     }

@@ -1,5 +1,6 @@
 """Tests of the channel model, its bench and the overload comparison"""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -16,7 +17,7 @@ WHITE = noise.Density(1e-16)
 
 def site(**changes):
     values = dict(gm=1e-4, conductance=0.0, bootstrapped=1e-12, grounded=0.5e-12, leak=0.0,
-                  follower=WHITE, source=WHITE, pseudo=WHITE)
+                  follower=WHITE, source=WHITE, pseudo=WHITE, reset=WHITE)
     values.update(changes)
     return noise.Site(**values)
 
@@ -91,6 +92,49 @@ def test_pseudo_resistor_current_divides_into_the_gate_capacitance():
     assert sources["pseudo-resistor"][0] == pytest.approx(1e-30 / (omega * 3e-12) ** 2, rel=1e-9, abs=0)
 
 
+def test_gate_reset_current_divides_into_the_gate_capacitance():
+    print("off reset switch current into 2.5 pF coupled and 0.5 pF grounded")
+    coupling = noise.Coupling(0.0, 2.5e-12)
+    quiet = noise.Density(0.0)
+    sources = noise.site_noise(np.array([100.0]), coupling, site(pseudo=quiet, reset=noise.Density(1e-30)))
+    omega = 2 * math.pi * 100
+    assert sources["gate reset"][0] == pytest.approx(1e-30 / (omega * 3e-12) ** 2, rel=1e-9, abs=0)
+    assert sources["pseudo-resistor"][0] == 0
+    assert set(sources) == {"follower", "current source", "pseudo-resistor", "gate reset"}
+
+
+def test_gate_reset_and_pseudo_resistor_of_equal_current_have_equal_shares():
+    print("switch current equal to the pseudo-resistor's, on both sites")
+    current = noise.Density(1e-30, flicker=1e-29, exponent=1.0)
+    test = channel(site=site(pseudo=current, reset=current),
+                   reference=site(conductance=1e-4, pseudo=current, reset=current))
+    rows, _ = noise.shares(GRID, noise.sources(GRID, test))
+    found = {row.name: row for row in rows}
+    for side in ("site", "reference"):
+        for band in noise.BANDS:
+            reset = found[f"{side} gate reset"]
+            assert reset.rms[band] > 0
+            assert reset.rms[band] == pytest.approx(found[f"{side} pseudo-resistor"].rms[band], rel=1e-12, abs=0)
+            assert reset.fraction[band] == pytest.approx(found[f"{side} pseudo-resistor"].fraction[band],
+                                                         rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("pseudo, reset", [(1e-30, 4e-30), (4e-30, 1e-30)])
+def test_gate_reset_is_its_own_source(pseudo, reset):
+    print(f"pseudo-resistor {pseudo:g} and reset switch {reset:g} A^2/Hz")
+    test = channel(site=site(pseudo=noise.Density(pseudo), reset=noise.Density(reset)))
+    densities = noise.sources(np.array([1e3]), test)
+    assert densities["site gate reset"][0] == pytest.approx(densities["site pseudo-resistor"][0] * reset / pseudo,
+                                                            rel=1e-9, abs=0)
+
+
+def test_reference_gate_reset_is_scaled_by_the_gain_ratio():
+    reference = site(conductance=1e-4, reset=noise.Density(4e-30))
+    sources = noise.sources(np.array([1e3]), channel(reference=reference))
+    own = noise.site_noise(np.array([1e3]), noise.Coupling(1e3, 2.57e-12), reference)["gate reset"][0]
+    assert sources["reference gate reset"][0] == pytest.approx(own * 0.25, rel=1e-9, abs=0)
+
+
 def test_reference_site_is_scaled_by_the_gain_ratio():
     reference = site(conductance=1e-4)
     sources = noise.sources(np.array([1e3]), channel(reference=reference))
@@ -150,6 +194,8 @@ def test_channel_sources_add_up():
     densities = noise.sources(GRID, channel())
     assert set(densities) >= {"site follower", "reference follower", "selected gate", "LNA input pair",
                               "low-pass filter", "bias"}
+    assert set(densities) >= {"site pseudo-resistor", "reference pseudo-resistor", "site gate reset",
+                              "reference gate reset"}
     assert all(np.all(np.isfinite(value)) and np.all(value >= 0) for value in densities.values())
 
 
@@ -174,6 +220,16 @@ def test_fit_density_of_white_noise_has_no_flicker():
     fitted = noise.fit_density(GRID, np.full(GRID.shape, 3e-24))
     assert fitted.white == pytest.approx(3e-24, rel=1e-6, abs=0)
     assert fitted.flicker == 0
+
+
+def test_a_silent_device_fits_to_zero_and_keeps_its_line():
+    print("a device without noise is carried as a zero source")
+    fitted = noise.fit_density(GRID, np.zeros(GRID.shape))
+    assert fitted == noise.Density(0.0)
+    rows, _ = noise.shares(GRID, noise.sources(GRID, channel(site=site(reset=fitted))))
+    found = {row.name: row for row in rows}
+    assert found["site gate reset"].rms == {band: 0.0 for band in noise.BANDS}
+    assert found["reference gate reset"].rms["eap"] > 0
 
 
 # refused inputs
@@ -206,6 +262,29 @@ def test_fit_density_of_white_noise_has_no_flicker():
 def test_model_refuses(make):
     with pytest.raises(ModelError):
         make()
+
+
+@pytest.mark.parametrize("name", ["follower", "source", "pseudo", "reset"])
+@pytest.mark.parametrize("make", [
+    lambda: noise.Density(-1e-30),
+    lambda: noise.Density(float("nan")),
+    lambda: noise.Density(float("inf")),
+    lambda: noise.Density(1e-30, flicker=-1e-30),
+    lambda: -1e-30,
+    lambda: float("nan"),
+    lambda: None,
+])
+def test_site_refuses_a_bad_density(name, make):
+    with pytest.raises(ModelError):
+        site(**{name: make()})
+
+
+@pytest.mark.parametrize("name", ["pseudo", "reset"])
+def test_site_needs_every_density(name):
+    values = {item.name: getattr(site(), item.name) for item in dataclasses.fields(noise.Site)}
+    del values[name]
+    with pytest.raises(TypeError):
+        noise.Site(**values)
 
 
 # recovery
@@ -327,11 +406,12 @@ def test_read_refuses_a_missing_file(tmp_path):
 
 
 NETLIST = """* cells
-.subckt site g o vb VDD VSS
+.subckt site g o vb gate_reset VDD VSS
 * follower
 xf VSS g o o sky130_fd_pr__pfet_01v8 w=140 l=2
 + as=40.6 ad=40.6
 xs o vb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 $ current source
+xreset g gate_reset VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8
 cwg g VSS 10f
 .ends
 .subckt core o3 mo
@@ -349,6 +429,12 @@ def test_parse_subcircuits():
     assert follower.parameters["ad"] == "40.6"
     assert cells["site"].element("cwg").model == "10f"
     assert cells["core"].element("x1").nodes[1] == "gp"
+
+
+def test_reset_switch_noise_vector():
+    reset = ngspice.parse_subcircuits(NETLIST)["site"].element("xreset")
+    assert reset.nodes == ("g", "gate_reset", "vss", "vss")
+    assert model_bench.vectors_of("xactive", [reset]) == ["onoise.m.xactive.xreset.msky130_fd_pr__nfet_g5v0d10v5"]
 
 
 @pytest.mark.parametrize("text", [
