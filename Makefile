@@ -4,12 +4,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim check-tools layout picture unit signoff test load-sweep flow plots clean
+.PHONY: all sim check-tools layout picture controllers unit signoff test load-sweep flow plots clean
 
 all: test
 
 # main job: the whole channel at typical
-sim: check-tools build/ctrl/channel_ctrl.vvp
+sim: check-tools $(CONTROLLERS)
 	signoff sim signoff/apus_mux.toml channel --corner tt
 
 check-tools:
@@ -40,16 +40,25 @@ build/layout/core.gds: layout/core.tcl
 picture: build/layout/core.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
 
-# controller for the channel run, loaded by ngspice's d_cosim
+# controllers for the channel and regain runs, loaded by ngspice's d_cosim
+CONTROLLERS := build/ctrl/channel_ctrl.vvp build/ctrl/regain_ctrl.vvp
+controllers: $(CONTROLLERS)
+
 build/ctrl/channel_ctrl.vvp: rtl/apus_ctrl.sv benches/channel_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s channel_ctrl -o $@ $^
+
+# site 3 after the start-up hold, then site 3 again at 500 us
+build/ctrl/regain_ctrl.vvp: rtl/apus_ctrl.sv benches/channel_ctrl.sv Makefile
+	mkdir -p $(@D)
+	iverilog -g2012 -s channel_ctrl -P channel_ctrl.FIRST_SITE=3 -P channel_ctrl.SECOND_SITE=3 \
+	  -P channel_ctrl.SECOND_REQUEST_US=500 -o $@ $(filter %.sv,$^)
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole, then the open items
-signoff: check-tools layout build/ctrl/channel_ctrl.vvp
+signoff: check-tools layout $(CONTROLLERS)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -71,8 +80,8 @@ flow:
 	$(PYTHON) -m flow.run
 
 # datasheet curves from the benches at every corner; outside CI, the PNG files are committed
-plots: check-tools layout build/ctrl/channel_ctrl.vvp
-	for bench in ac psrr model channel overload; do \
+plots: check-tools layout $(CONTROLLERS)
+	for bench in ac psrr model channel overload regain; do \
 	  signoff sim signoff/apus_mux.toml $$bench || exit 1; \
 	done
 	$(PYTHON) -m doc.plots build/signoff doc

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -66,7 +67,14 @@ def resample_log(frequency, values, grid):
 
 
 def tone_amplitudes(time, signal, frequencies, start, stop, order=2):
-    """Amplitude of each tone at the given frequencies, fitted from start to stop over a polynomial baseline.
+    """Amplitude of each tone at the given frequencies, fitted from start to stop over a polynomial baseline."""
+    return np.abs(tone_phasors(time, signal, frequencies, start, stop, order))
+
+
+def tone_phasors(time, signal, frequencies, start, stop, order=2):
+    """Phasor of each tone at the given frequencies, fitted from start to stop over a polynomial baseline.
+
+    A tone A cos(2 pi f t + phi), with t the record's own time, has the phasor A exp(j phi).
 
     The tones and a baseline of the given order (2: offset, slope and square term) are fitted together by
     least squares. Each sample is weighted by the time it stands for, so the short steps that ngspice takes
@@ -122,8 +130,8 @@ def tone_amplitudes(time, signal, frequencies, start, stop, order=2):
     if np.linalg.cond(matrix) > 100:
         raise MeasureError(f"the tones and the baseline cannot be told apart from {start:g} to {stop:g} s")
     solution = np.linalg.lstsq(matrix, signal * root, rcond=None)[0]
-    tones = solution[order + 1:].reshape(2, -1)
-    return np.hypot(tones[0], tones[1])
+    sines, cosines = solution[order + 1:].reshape(2, -1)
+    return cosines - 1j * sines
 
 
 def worst(figures):
@@ -287,3 +295,77 @@ def level_at(levels, values, target):
     low, high = above[0] - 1, above[0]
     share = (math.log(target) - math.log(values[low])) / (math.log(values[high]) - math.log(values[low]))
     return math.exp(math.log(levels[low]) + share * (math.log(levels[high]) - math.log(levels[low])))
+
+
+def subcircuit(netlist, name):
+    """The lines of the one subcircuit called name in a netlist, from its .subckt line to its .ends line."""
+    lines = netlist.splitlines()
+    starts = [n for n, line in enumerate(lines) if [t.lower() for t in line.split()[:2]] == [".subckt", name]]
+    if len(starts) != 1:
+        raise MeasureError(f"the netlist holds {len(starts)} {name} subcircuits, expected exactly one")
+
+    # find the end, refusing a nested subcircuit
+    for n in range(starts[0] + 1, len(lines)):
+        first = lines[n].split()[:1]
+        if first and first[0].lower() == ".subckt":
+            raise MeasureError(f"line {n + 1}: a subcircuit inside {name}")
+        if first and first[0].lower() == ".ends":
+            return lines[starts[0]:n + 1]
+    raise MeasureError(f"the {name} subcircuit has no .ends")
+
+
+def element_tokens(body, element):
+    """The index and the tokens of the one line of a subcircuit body that places element."""
+    hits = [n for n, line in enumerate(body) if line.split()[:1] and line.split()[0].lower() == element]
+    if len(hits) != 1:
+        raise MeasureError(f"{element} is on {len(hits)} lines of {body[0].split()[1]}, expected exactly one")
+    hit = hits[0]
+    if hit + 1 < len(body) and body[hit + 1].lstrip().startswith("+"):
+        raise MeasureError(f"the {element} line is continued on the next line")
+    return hit, body[hit].split()
+
+
+def signoff_inputs():
+    """The model header and the cells' netlist that signoff hands a command bench."""
+    paths = []
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(variable, "")
+        if not os.path.isfile(path):
+            raise MeasureError(f"{variable} is not set to a file")
+        paths.append(path)
+    return paths
+
+
+SIMULATION_ERROR = re.compile(r"^\s*error\b|aborted|doanalyses", re.IGNORECASE)
+
+
+def simulation_errors(log):
+    """The lines of an ngspice log that report a failed or stopped simulation."""
+    return [line for line in log.splitlines() if SIMULATION_ERROR.search(line)]
+
+
+def run_bench_deck(template, folder, header, cells, label):
+    """Run a bench deck with the model header and the cells put after its title line, and return the
+    text of its log."""
+    with open(template) as handle:
+        title, rest = handle.read().split("\n", 1)
+    deck = os.path.join(folder, f"{label}_run.sp")
+    with open(deck, "w") as handle:
+        handle.write(f'{title}\n.include "{header}"\n.include "{cells}"\n{rest}')
+    run_ngspice(deck, folder, label)
+    with open(os.path.splitext(deck)[0] + ".log") as handle:
+        return handle.read()
+
+
+def run_ngspice(deck, folder, label):
+    """Run a deck in batch in folder, keep its log beside it, and fail on any error line."""
+    print(f"{label}: running ngspice on {deck}")
+    log_path = os.path.splitext(deck)[0] + ".log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path) as handle:
+        errors = simulation_errors(handle.read())
+    for line in errors:
+        print(f"{label}: ngspice: {line.strip()}")
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed (exit {result.returncode}), see {log_path}")

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 
 import measure
 
@@ -16,33 +15,10 @@ LEAST_LOOP_GAIN_DB = 20.0
 
 def probed_copy(netlist):
     """The bias subcircuit of a netlist, renamed bias_probed, with the gate of xc1 moved from x to xc1g."""
-    lines = netlist.splitlines()
-    starts = [n for n, line in enumerate(lines) if [t.lower() for t in line.split()[:2]] == [".subckt", "bias"]]
-    if len(starts) != 1:
-        raise measure.MeasureError(f"the netlist holds {len(starts)} bias subcircuits, expected exactly one")
+    body = measure.subcircuit(netlist, "bias")
 
-    # find the end, refusing a nested subcircuit
-    start = starts[0]
-    end = None
-    for n in range(start + 1, len(lines)):
-        first = lines[n].split()[:1]
-        if first and first[0].lower() == ".subckt":
-            raise measure.MeasureError(f"line {n + 1}: a subcircuit inside bias")
-        if first and first[0].lower() == ".ends":
-            end = n
-            break
-    if end is None:
-        raise measure.MeasureError("the bias subcircuit has no .ends")
-    body = lines[start:end + 1]
-
-    # find xc1, once, on a single line, with its gate on x
-    hits = [n for n, line in enumerate(body) if line.split()[:1] and line.split()[0].lower() == "xc1"]
-    if len(hits) != 1:
-        raise measure.MeasureError(f"xc1 is on {len(hits)} lines of the bias subcircuit, expected exactly one")
-    hit = hits[0]
-    if hit + 1 < len(body) and body[hit + 1].lstrip().startswith("+"):
-        raise measure.MeasureError("the xc1 line is continued on the next line")
-    tokens = body[hit].split()
+    # find xc1 with its gate on x, and check that the new name is free
+    hit, tokens = measure.element_tokens(body, "xc1")
     if len(tokens) < 6 or tokens[2].lower() != "x":
         raise measure.MeasureError(f"xc1 does not have its gate on x: '{body[hit]}'")
     if any(GATE in (t.lower() for t in line.split()) for line in body):
@@ -105,41 +81,9 @@ def operating_point_shift(values):
     return measure.worst(shifts)
 
 
-ERROR_LINE = re.compile(r"^\s*error\b|aborted|doanalyses", re.IGNORECASE)
-
-
-def simulation_errors(log):
-    """The lines of an ngspice log that report a failed or stopped simulation."""
-    return [line for line in log.splitlines() if ERROR_LINE.search(line)]
-
-
-def run_deck(folder, header, cells):
-    # put the header and the cells after the deck's title line
-    with open(DECK) as handle:
-        title, rest = handle.read().split("\n", 1)
-    deck = os.path.join(folder, "bias_loop_run.sp")
-    with open(deck, "w") as handle:
-        handle.write(f'{title}\n.include "{header}"\n.include "{cells}"\n{rest}')
-
-    print(f"bias_loop: running ngspice on {deck}")
-    log_path = os.path.join(folder, "bias_loop_run.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as handle:
-        errors = simulation_errors(handle.read())
-    for line in errors:
-        print(f"bias_loop: ngspice: {line.strip()}")
-    if result.returncode != 0 or errors:
-        raise measure.MeasureError(f"ngspice failed (exit {result.returncode}), see {log_path}")
-
-
 def main():
     folder = measure.run_folder()
-    header = os.environ.get("SIGNOFF_HEADER", "")
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    for variable, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-        if not os.path.isfile(path):
-            raise measure.MeasureError(f"{variable} is not set to a file")
+    header, netlist = measure.signoff_inputs()
 
     # add the probed copy to the cells, keeping bias itself for the unprobed twin
     with open(netlist) as handle:
@@ -150,7 +94,7 @@ def main():
         handle.write(cells.rstrip("\n") + "\n" + probed)
     print(f"bias_loop: wrote bias_probed, xc1 gate on {GATE}, to {cells_path}")
 
-    run_deck(folder, header, cells_path)
+    measure.run_bench_deck(DECK, folder, header, cells_path, "bias_loop")
 
     # check that the probe leaves the operating point alone
     node, shift = operating_point_shift(read_operating_point(os.path.join(folder, "bias_loop_op.txt")))

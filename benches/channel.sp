@@ -11,17 +11,17 @@ arst [rst] [rst_n] reset_in
 .model reset_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * controller in Icarus
-* A vector's first node takes its top bit, which is settle, inverted in the wrapper.
+* A vector's first node takes its top bit, which is settle, then gate_reset, both inverted in the wrapper.
 * Outputs leave d_cosim 3 us after their Icarus time, longer than the 2 us step limit, so they never
 * cut back a step that ngspice has taken. With the default 1 ns, a retaken step at ff_hot landed before
 * the Icarus time, a time reversal that Icarus cannot undo. Every pin moves 3 us late, so the spacing
 * of the edges is unchanged.
-actrl [rst_n] [settle_n sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] controller
+actrl [rst_n] [settle_n gate_reset_n sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/channel_ctrl.vvp"] delay=3u
 
 * pin drivers into the rig's 1 kOhm
-apins [~settle_n sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d]
-+ [dsettle ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0] pin_driver
+apins [~settle_n ~gate_reset_n sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d]
++ [dsettle dgate_reset ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0] pin_driver
 .model pin_driver dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 .control

@@ -2,37 +2,41 @@
 
 `timescale 1ns / 1ps
 
-module channel_ctrl (
+module channel_ctrl #(
+    parameter logic [2:0] FIRST_SITE = 3'd4,
+    parameter logic [2:0] SECOND_SITE = 3'd5,
+    parameter int SECOND_REQUEST_US = 1000
+) (
     input  logic       rst_n,
-    output logic [8:0] pins
+    output logic [9:0] pins
 );
-
-    localparam realtime SECOND_REQUEST = 1ms;
 
     logic       clk = 1'b0;
     logic       go = 1'b0;
     logic [2:0] addr = '0;
     logic [7:0] sel;
     logic       settle;
+    logic       gate_reset;
     logic       busy;
 
     // run the 10 MHz clock
     always #50 clk = ~clk;
 
     apus_ctrl controller (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .go     (go),
-        .addr   (addr),
-        .sel    (sel),
-        .settle (settle),
-        .busy   (busy)
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .go         (go),
+        .addr       (addr),
+        .sel        (sel),
+        .settle     (settle),
+        .gate_reset (gate_reset),
+        .busy       (busy)
     );
 
-    // drive the pins, settle inverted
-    // d_cosim holds every output at 0 through the operating point. Settle is inverted here and again at
-    // its bridge, so the pin starts high as after reset.
-    assign pins = {~settle, sel};
+    // drive the pins, settle and gate_reset inverted
+    // d_cosim holds every output at 0 through the operating point. Settle and gate_reset are inverted here
+    // and again at their bridges, so both pins start high as after reset.
+    assign pins = {~settle, ~gate_reset, sel};
 
     // pulse go for one cycle once the controller takes requests
     task automatic request(input logic [2:0] site);
@@ -43,12 +47,12 @@ module channel_ctrl (
         go = 1'b0;
     endtask
 
-    // request site 4 after the start-up hold, then site 5 at 1 ms
+    // request the first site after the start-up hold, then the second
     initial begin
         @(posedge rst_n);
-        request(3'd4);
-        #(SECOND_REQUEST - $realtime);
-        request(3'd5);
+        request(FIRST_SITE);
+        #(SECOND_REQUEST_US * 1us - $realtime);
+        request(SECOND_SITE);
     end
 
 endmodule

@@ -1,6 +1,6 @@
 * rig
 * The whole channel as a user connects it: an electrode model on every site, the bath through its
-* reference electrode, and select and settle pins through 1 kOhm. The decks add the channel, the
+* reference electrode, and select, settle and gate_reset pins through 1 kOhm. The decks add the channel, the
 * supply and the pin drivers. The electrolyte is noiseless unless rnoisy=1.
 .param rnoisy=0
 vss VSS 0 0
@@ -12,11 +12,16 @@ rbath bath 0 1k noisy={rnoisy}
 vs0 s0 bath dc 0 ac 0
 vs1 s1 bath dc 0 ac 0
 vs2 s2 bath dc 0 ac 0
-vs3 s3 bath dc 0 ac 0
+vs3 s3 a3 dc 0 ac 0
 vs4 s4 bath dc 0 ac 0
 vs5 s5 bath dc 0 ac 0
 vs6 s6 bath dc 0 ac 0
 vs7 s7 bath dc 0 ac 0
+
+* an artefact in series with site 3's source, which the regain bench steps
+vartefact a3 bath dc 0
+
+* the electrode models
 xe0 s0 e0 electrode noisy={rnoisy}
 xe1 s1 e1 electrode noisy={rnoisy}
 xe2 s2 e2 electrode noisy={rnoisy}
@@ -36,3 +41,4 @@ rsel5 ds5 sel5 1k
 rsel6 ds6 sel6 1k
 rsel7 ds7 sel7 1k
 rsettle dsettle settle 1k
+rgate_reset dgate_reset gate_reset 1k

@@ -123,3 +123,159 @@ The highest on-resistance, 1.10 kOhm at ss_cold and at ss, 70 C, leaves 0.3 kOhm
 
 The lowest upper corner, 8.82 kHz with R and C high at tt and 8.84 kHz at ss, 70 C, is the tightest
 margin of the channel (0.8 kHz above the 8 kHz limit).
+
+Gate reset and recovery
+-----------------------
+
+The benches that came with the site gate reset (``startup``, ``regain``, ``linearity``, ``overload`` and
+``gate_leak``) were run at the same four crossings, with the reset switch at l=8 and the controller's SETTLE
+at 100 cycles, so that the gate reset lasts 8 us after a make and settle 10 us. ``channel`` was run again at
+ss, 70 C and ff, 70 C, because settle now lasts 10 us. Every run followed ``make layout controllers``. The
+deck benches simulate the core extracted from its layout, which ``make layout`` draws and signoff uses in
+every deck, with the site, LNA, LPF and bias as schematics. ``overload`` and ``gate_leak`` contain no core,
+so they simulate the site and the bias as schematics. ``regain`` was run at both polarities of its electrode
+step. ss at 70 C and ff at 70 C were run with signoff, each bench into its own folder
+(build/signoff/final_ss70_BENCH and final_ff70_BENCH), for example:
+
+.. code-block:: console
+
+   $ signoff sim signoff/apus_mux.toml regain --corner ss_cold --at temp=70 --at artefact=0.3,-0.3 \
+       --out build/signoff/final_ss70_regain
+   $ signoff sim signoff/apus_mux.toml regain --corner ff_hot --at vdd=1.62 --at artefact=0.3,-0.3 \
+       --out build/signoff/final_ff70_regain
+
+For typical transistors with R and C high or low, every bench except ``gate_leak`` was first run with
+``--corner tt`` into build/signoff/final_tthigh_BENCH or final_ttlow_BENCH. In each run folder that signoff
+left, a copy of run.sp (run_high.sp or run_low.sp) includes the kit's ``parameters_res_high.spice``,
+``parameters_cap_high.spice``, ``rescap/res_high__cap_high.spice`` and
+``rescap/res_high__cap_high__lin.spice``, or the ``low`` ones, in place of the nominal files. The copy was
+run with plain ngspice in the same folder, so that cells.spice and the controller's ``cosim`` link resolve,
+and the bench's post script was then run on that folder:
+
+.. code-block:: console
+
+   $ SPICE_USERINIT_DIR=DIR ngspice -b run_high.sp > run_high.log
+   $ cd /work/main && SIGNOFF_DIR=RUN_FOLDER python3 -m benches.regain_post > RUN_FOLDER/post_high.log
+
+The post module is the one that signoff/apus_mux.toml names for the bench (``model.overload`` for
+``overload``).
+
+DIR holds a ``.spiceinit`` with the settings of the one that signoff writes (one thread, ``ng_nomodcheck``,
+``norefvalue``, ``numdgt=10``, ``ngbehavior=hsa`` and the project's root on the source path). Every plain
+run's header names the high or low files, and every log ends without an error line. ``gate_leak`` is a
+command bench that takes its model header from signoff, so it has only the two signoff crossings. Signoff
+judged the runs at ss and ff, and the plain runs' figures were compared with the same rows by hand.
+``linearity`` and ``overload`` have no rows.
+
+Every run completed. One row is missed. ``reset_leakage`` (at most 0.1) is missed at both signoff crossings,
+with 0.59 at ss, 70 C and 0.77 at ff, 70 C. It is known and already open in signoff/pending, and it is the
+reason that ``signoff sim`` ends with status 1 for both ``gate_leak`` runs. ``select_gate`` (at most 10 mV)
+is now met everywhere, with 1.64 mV at ss, 70 C and at most 2.58 mV at the other crossings. Every other
+figure met its row at every crossing. The first make comes before the electrode step, so its figure is the
+same at both polarities.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - ss, 70 C, 1.62 V
+     - ff, 70 C, 1.62 V
+     - tt, R and C high
+     - tt, R and C low
+   * - largest site gate offset after the start-up hold, mV (``startup``, extracted core)
+     - 2.28
+     - 2.69
+     - 2.59
+     - 2.93
+   * - bias start-up, us (``startup``, extracted core)
+     - 10.4
+     - 9.4
+     - 10.4
+     - 10.2
+   * - selected gate's offset 100 us after the first make, mV (``regain``, extracted core)
+     - 1.64
+     - 2.34
+     - 2.55
+     - 2.58
+   * - selected gate's offset 100 us after the re-request, +0.3 V step, mV (``regain``, extracted core)
+     - 2.21
+     - 2.37
+     - 2.58
+     - 2.58
+   * - selected gate's offset 100 us after the re-request, -0.3 V step, mV (``regain``, extracted core)
+     - 2.31
+     - 2.38
+     - 2.59
+     - 2.59
+   * - gain at 1 kHz after the re-request, +0.3 V step, dB (``regain``, extracted core)
+     - 40.20
+     - 40.48
+     - 40.21
+     - 40.55
+   * - gain at 1 kHz after the re-request, -0.3 V step, dB (``regain``, extracted core)
+     - 40.20
+     - 40.48
+     - 40.21
+     - 40.55
+   * - supply rejection at 1 kHz after the re-request, +0.3 V step, dB (``regain``, extracted core)
+     - 69.3
+     - 72.3
+     - 70.6
+     - 72.1
+   * - supply rejection at 1 kHz after the re-request, -0.3 V step, dB (``regain``, extracted core)
+     - 69.3
+     - 72.4
+     - 70.5
+     - 72.1
+   * - source level for 1 % distortion at 1 kHz, mV peak (``linearity``, extracted core)
+     - 3.77
+     - 3.82
+     - 3.46
+     - 4.27
+   * - site gate's recovery to within 10 mV after a 0.3 V step, s (``overload``, schematic)
+     - 3.56
+     - 3.46
+     - 5.81
+     - 5.81
+   * - site gate's recovery to within 1 mV after a 0.3 V step, s (``overload``, schematic)
+     - 5.66
+     - 5.44
+     - 9.76
+     - 9.76
+   * - reset switch's off current over the pseudo-resistor's, at 10 mV (``gate_leak``, schematic)
+     - 0.59
+     - 0.77
+     -
+     -
+   * - capacitance added by the reset switch, fF (``gate_leak``, schematic)
+     - 1.12
+     - 1.29
+     -
+     -
+
+The recovery times are the same with R and C high and low, because the site gate relaxes through the
+pseudo-resistor's transistors and holds no resistor or MIM device. The overload model, which
+``model.overload`` computes from the same run's I-V and gate capacitance, differs from the transistors'
+curve by at most 0.091 mV (R and C low) from 1 ms after the step.
+
+With settle at 10 us, ``channel`` gives the figures below at the two signoff crossings. The gain is judged by
+the ``channel`` row (38 to 42 dB) and met it at both. The leak of the previous site's tone and the LNA's
+offset after settle have no rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - ss, 70 C, 1.62 V
+     - ff, 70 C, 1.62 V
+   * - gain at 1 kHz, dB (``channel``, extracted core, ``gain_db``)
+     - 40.20
+     - 40.48
+   * - previous site's 1.3 kHz tone at the output, relative to the gain, dB (``channel``, extracted core,
+       ``other_db``)
+     - -113.8
+     - -114.7
+   * - LNA output less its common mode 10 us after settle falls, mV (``channel``, extracted core,
+       ``settle_offset_mv``)
+     - -0.43
+     - -1.13

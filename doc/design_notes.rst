@@ -113,6 +113,48 @@ below the crossover. Fix: vcm and vcm_lna come from separate branches of the bia
 (the settle-high margin is then 97 degrees at ff_hot, ``loop``). The margin is also counted with the phase
 in (-360, 0] at the crossover, so a lead of whole turns can never read as margin.
 
+Gate reset switch
+-----------------
+
+Figures in this section come from ``signoff sim signoff/apus_mux.toml gate_leak``, ``regain`` and
+``startup`` at the corner named, with the core extracted, and from one-device decks run with plain ngspice
+and the kit's combined models while the switch was sized (gmin 1e-15, the gate at 10 mV, not kept in the
+project). The leakage figure is the switch's off current over the pseudo-resistor's current at 10 mV.
+
+**No switch to VSS met the leakage target of a tenth.** Three attempts were made, each at tt, ss_cold and
+ff_hot.
+
+1. nfet_01v8, w=0.42, l from 0.5 to 8: 280 to 77 at tt, 253 to 82 at ss_cold and 61 to 15 at ff_hot. Its
+   drain junction alone, taken as half of a device with both diffusions on the gate, carried 2.1 times
+   the pseudo-resistor's current at tt.
+2. nfet_g5v0d10v5, w=0.42, l from 4 to 20: 2.42 to 0.40 at tt, 1.93 to 1.45 at ss_cold and 2.26 to 0.58 at
+   ff_hot. Its junction leaks about a sixth of the thin-oxide device's, so the channel sets the figure up
+   to l=8, and the junction beyond. With gmin 1e-18 the floor at l=20 is 0.30, 0.18 and 0.57.
+3. Two nfet_g5v0d10v5 in series, l=8 each: 0.57 at tt, against 0.64 for one. The first device's drain
+   junction stays on the gate, so stacking removes only part of the channel current.
+
+Cause: the switch must return the gate to VSS, so it is an nfet whose drain diffusion sits on the gate in
+the p-substrate. The pseudo-resistor's own junction on the gate is p+ in an n-well that floats at half the
+gate voltage. At ss_cold the deck's gmin of 1e-15 across the switch's junction carries 1e-17 A at 10 mV,
+more than the pseudo-resistor's whole 7.2e-18 A, so no device with a junction on the gate can show the
+figure there. A pfet would need its gate driven below VSS. No fix within a switch to VSS. The row stays
+pending with its figure. The switch is l=8, which gives 0.64 at tt, 1.52 at ss_cold and 0.77 at ff_hot.
+Longer devices lower the figure only slowly (0.47 at tt with l=12) while their on-resistance and charge
+injection grow with l (0.62 MOhm at ss_cold with l=20). Its off current lowers the gate's resistance to VSS
+by 40 to 60 %. Its noise at the gate is 0.003 uVrms from 300 Hz to 5 kHz and 0.06 uVrms from 1 to 300 Hz at
+ff_hot, less at the other corners (``model``).
+
+**The first make after power-up left the gate 9.7 mV off its rest at ss_cold** (``regain``, switch at
+l=8, SETTLE 60, so 4 us of reset after the make), against 1.5 mV at tt. Cause: with no site selected mo
+floats near 0.26 V (0.03 V at ss, 70 C), so the make shares C1's charge with the site output, which falls to
+0.43 V (0.08 V) and takes about 3 us (4 us) to return. The follower's C_gs couples that return into the gate
+while the reset, whose time constant is about 0.8 us at ss_cold, has only about 1 us left before it opens.
+A faster switch, l=6, gave 6.0 mV at ss_cold but 21.1 mV at the ss, 70 C, 1.62 V crossing. Fix: SETTLE
+from 60 to 100 cycles, so the reset stays closed for 8 us after the make and settle for 10 us, with the
+switch back at l=8 for its lower leakage. The first make then leaves 2.0 to 3.0 mV over the corners and
+1.6 mV at the ss, 70 C crossing, all of it the switches' charge injection. The ``select_gate`` row now holds
+this case.
+
 Model
 -----
 
@@ -163,7 +205,7 @@ delay must grow if the step limit does.
 settle fell at tt. With trtol=1 it read -1.3 mV, with reltol=1e-4 -0.58 mV and with reltol=1e-5 -0.47 mV.
 Cause: the default truncation tolerance let the integration error across the settle edge stand as an
 offset. Any XSPICE device makes ngspice set trtol to 1, so the deck with the controller reads -0.11 to
--0.76 mV over the corners. ``other_db`` moves by about 0.3 dB with the same tolerances.
+-0.76 mV over the corners. With the gate reset and the 10 us settle it reads -1.18 to -3.04 mV. ``other_db`` moves by about 0.3 dB with the same tolerances.
 
 **The tone fit refused the record at reltol=1e-5** (time must rise). Cause: two points 40 fs apart print as
 equal with ngspice's default 11 digits. Fix: ``channel.dat`` is written with 15 digits.

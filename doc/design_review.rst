@@ -4,7 +4,9 @@ Design review
 The plan was reviewed by reading, before any circuit was drawn, by reviewers who had only the
 specification and the plan. Each finding below is a failing case that was worked through by hand. The
 plan carries every fix. The last column names the bench or run that covers the case, and says so where
-that bench does not exist yet.
+that bench does not exist yet. Rows C1 and C2 come from a later review of the plan's gate reset, scan and
+column sections, made the same way with the built channel at hand, and both cases were confirmed on the
+channel with the core extracted before the gate reset was added.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +30,7 @@ that bench does not exist yet.
        and the LNA saturates for seconds. SETTLE of 50 cycles left no margin on the 5 us needed.
      - Serious
      - After reset the controller holds settle high and ignores requests for 1200 cycles (120 us).
-       SETTLE (default 60) counts from the make.
+       SETTLE (default 60, now 100 for the gate reset) counts from the make.
      - ``ctrl`` bench (``ctrl_bench``), which asserts both rules against a reference model, and the
        ``channel`` bench, where the controller itself drives the pins. The planted fault
        ``settle_from_break`` counts settle from the break and must fail ``ctrl_bench``.
@@ -99,3 +101,22 @@ that bench does not exist yet.
      - busy is high whenever go is ignored: for the 1200 cycles after reset and through each change.
        go is a one-cycle pulse, accepted only while busy is low.
      - ``ctrl`` bench, with go during the start-up hold and go during a change among its directed cases
+   * - C1
+     - An electrode overload holds a site gate 0.3 V up. At ss_cold the follower's source rises with it and
+       leaves the site current source in triode, while the reference site stays saturated, so the supply
+       rejection falls to 30.7 dB while the gain still reads 39.97 dB.
+     - Serious
+     - A gate reset switch from every site gate, the reference too, to VSS, driven by ``gate_reset``. The
+       controller holds it high from each break until RELEASE cycles (20) before settle falls.
+     - ``regain`` at every corner, with +0.3 and -0.3 V steps (``regain_gate``, ``regain_gain``,
+       ``regain_psrr``, and ``select_gate`` for the first make after power-up). ``gate_leak`` shows the
+       switch's off current (``reset_leakage``, pending) and its capacitance (``reset_gate_cap``)
+   * - C2
+     - The site gates do not start at VSS. At the end of the supply ramp every gate, the reference too, sits
+       0.23 to 0.27 V up and relaxes only through its pseudo-resistor. No deck saw it, since every one
+       started from an operating point.
+     - Serious
+     - ``gate_reset`` is high from reset through the start-up hold.
+     - ``startup`` at every corner (``startup_gate``), with ``gate_reset`` driven as the controller drives
+       it. The planted fault ``reset_to_mid`` returns the switch to the pseudo-resistor's midpoint and must
+       fail ``startup_gate``. The ``ctrl`` bench checks the pin's timing against the reference model

@@ -129,14 +129,19 @@ def noise(root, folder):
     save(figure, os.path.join(folder, "noise_density.png"))
 
 
-def change(root, folder):
-    path = run(root, "channel", "tt", "change.dat")
+def read_cutout(path, names):
+    """A wrdata record with one time column and a header line, checked for its columns."""
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         fail(f"{path}: not numeric ({error})")
-    if data.shape[0] < 2 or data.shape[1] != 5 or not np.all(np.isfinite(data)):
-        fail(f"{path}: expected five finite columns (time, sel4, sel5, settle, out)")
+    if data.shape[0] < 2 or data.shape[1] != len(names) + 1 or not np.all(np.isfinite(data)):
+        fail(f"{path}: expected {len(names) + 1} finite columns (time, {', '.join(names)})")
+    return data
+
+
+def change(root, folder):
+    data = read_cutout(run(root, "channel", "tt", "change.dat"), ["sel4", "sel5", "settle", "out"])
     time = (data[:, 0] - 1e-3) * 1e6
     figure, (pins, output) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True,
                                           gridspec_kw={"height_ratios": [1, 1.4]})
@@ -171,6 +176,25 @@ def recovery(root, folder):
     save(figure, os.path.join(folder, "recovery.png"))
 
 
+def regain(root, folder):
+    figure, (gate, output) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    for corner in CORNERS:
+        data = read_cutout(run(root, "regain", f"{corner}_artefact_0.3", "regain_gate.dat"),
+                           ["e3", "out", "gate_reset", "settle"])
+        time = (data[:, 0] - 300e-6) * 1e6
+        gate.plot(time, data[:, 1] * 1e3, color=COLOURS[corner], label=corner)
+        output.plot(time, data[:, 2], color=COLOURS[corner], label=corner)
+    gate.axhspan(-10, 10, color="grey", alpha=0.2)
+    gate.set_ylabel("site gate (mV)")
+    gate.set_title("0.3 V electrode step, then the same site requested again")
+    gate.legend(fontsize=8)
+    output.set_ylabel("out (V)")
+    output.set_xlabel("time after the step (us)")
+    for axis in (gate, output):
+        axis.grid(True, alpha=0.3)
+    save(figure, os.path.join(folder, "regain.png"))
+
+
 def main():
     if len(sys.argv) != 3:
         fail("usage: python3 -m doc.plots SIGNOFF_BUILD_FOLDER OUTPUT_FOLDER")
@@ -185,6 +209,7 @@ def main():
         noise(root, folder)
         change(root, folder)
         recovery(root, folder)
+        regain(root, folder)
     except measure.MeasureError as error:
         fail(str(error))
 

@@ -4,7 +4,7 @@
 
 module apus_ctrl #(
     parameter int HOLD = 1200,
-    parameter int SETTLE = 60,
+    parameter int SETTLE = 100,
     parameter int RELEASE = 20
 ) (
     input  logic       clk,

@@ -5,7 +5,7 @@
 module apus_ctrl_tb;
 
     localparam int HOLD = 1200;
-    localparam int SETTLE = 60;
+    localparam int SETTLE = 100;
     localparam int RELEASE = 20;
     localparam real PERIOD = 100.0;
     localparam real DRIVE = 10.0;

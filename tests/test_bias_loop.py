@@ -108,16 +108,3 @@ def test_operating_point_shift_refuses_a_missing_twin(drop):
     del values[drop]
     with pytest.raises(measure.MeasureError):
         bias_loop.operating_point_shift(values)
-
-
-# simulation_errors
-
-def test_simulation_errors():
-    log = "\n".join([
-        "Warning: singular matrix:  check node vbad1#branch",
-        "Error: The operating point could not be simulated successfully.",
-        "op simulation(s) aborted",
-        "No. of Data Rows : 321",
-    ])
-    assert bias_loop.simulation_errors(log) == log.splitlines()[1:3]
-    assert bias_loop.simulation_errors("Note: Transient op finished successfully\n") == []

@@ -145,6 +145,105 @@ def test_tone_amplitudes_refuses_bad_input(record, frequencies, start, stop):
         measure.tone_amplitudes(time, signal, frequencies, start, stop)
 
 
+# tone_phasors
+
+@pytest.mark.parametrize("phase", [0.3, -2.4])
+def test_tone_phasors_keep_amplitude_and_phase(phase):
+    time = uneven_time()
+    signal = 0.9 - 2 * time + 5e-3 * np.cos(2 * np.pi * 1e3 * time + phase) + 1e-3 * np.sin(2 * np.pi * 2e3 * time)
+    tone, harmonic = measure.tone_phasors(time, signal, (1e3, 2e3), 2e-3, 12e-3)
+    assert tone == pytest.approx(5e-3 * np.exp(1j * phase), rel=1e-4)
+    assert harmonic == pytest.approx(1e-3 * np.exp(-0.5j * np.pi), rel=1e-4)
+
+
+def test_tone_phasors_subtract_a_known_tone():
+    time = uneven_time()
+    first = 5e-3 * np.cos(2 * np.pi * 1e3 * time + 0.3)
+    second = 2e-4 * np.cos(2 * np.pi * 1e3 * time - 1.2)
+    alone = measure.tone_phasors(time, first, (1e3,), 2e-3, 12e-3)[0]
+    both = measure.tone_phasors(time, first + second, (1e3,), 2e-3, 12e-3)[0]
+    assert abs(both - alone) == pytest.approx(2e-4, rel=1e-4)
+    assert np.angle(both - alone) == pytest.approx(-1.2, abs=1e-4)
+
+
+def test_tone_phasors_refuse_bad_input():
+    time, signal = good_record()
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasors(time, signal[:-1], (1e3,), 2e-3, 12e-3)
+
+
+# subcircuit and element_tokens
+
+CELLS = """\
+.subckt lna gn mo VSS
+xc1 gn mo sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends
+.SUBCKT site g o vb gate_reset VDD VSS
+xf VSS g o o sky130_fd_pr__pfet_01v8 w=140 l=2
+xreset g gate_reset VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8
+.ENDS
+"""
+
+
+def test_subcircuit_takes_its_own_lines_only():
+    body = measure.subcircuit(CELLS, "site")
+    assert body[0].startswith(".SUBCKT site ") and body[-1] == ".ENDS" and len(body) == 4
+    assert measure.element_tokens(body, "xreset") == (2, body[2].split())
+
+
+@pytest.mark.parametrize("netlist, name", [
+    (CELLS, "bias"),
+    (CELLS + CELLS, "site"),
+    (CELLS.replace(".ENDS\n", ""), "site"),
+    (CELLS.replace(".ENDS\n", ".subckt inner a b\n.ends\n.ENDS\n"), "site"),
+])
+def test_subcircuit_refuses(netlist, name):
+    with pytest.raises(measure.MeasureError):
+        measure.subcircuit(netlist, name)
+
+
+@pytest.mark.parametrize("netlist", [
+    CELLS.replace("xreset g", "xother g"),
+    CELLS.replace("w=0.42 l=8\n", "w=0.42 l=8\nxreset g gate_reset VSS VSS x\n"),
+    CELLS.replace("w=0.42 l=8\n", "w=0.42\n+ l=8\n"),
+])
+def test_element_tokens_refuses(netlist):
+    with pytest.raises(measure.MeasureError):
+        measure.element_tokens(measure.subcircuit(netlist, "site"), "xreset")
+
+
+# signoff_inputs and run_ngspice
+
+def test_signoff_inputs_needs_both_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(measure.MeasureError):
+        measure.signoff_inputs()
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    assert measure.signoff_inputs() == [str(header), str(header)]
+
+
+def test_simulation_errors():
+    log = "\n".join([
+        "Warning: singular matrix:  check node vbad1#branch",
+        "Error: The operating point could not be simulated successfully.",
+        "op simulation(s) aborted",
+        "No. of Data Rows : 321",
+    ])
+    assert measure.simulation_errors(log) == log.splitlines()[1:3]
+    assert measure.simulation_errors("Note: Transient op finished successfully\n") == []
+
+
+def test_run_ngspice_fails_on_a_broken_deck(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\nr1 a 0 1k\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(measure.MeasureError):
+        measure.run_ngspice(str(deck), str(tmp_path), "test")
+    assert (tmp_path / "broken.log").is_file()
+
+
 # worst
 
 @pytest.mark.parametrize("figures", [

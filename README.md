@@ -29,6 +29,7 @@ supply or the bias reaches both LNA inputs alike and is rejected.
 | bath | analog in | bath (reference electrode), the bottom of the reference site's 2.57 pF |
 | sel0 to sel7 | digital in | one-hot site select, break before make |
 | settle | digital in | high at power-up and through each site change, at least 6 us after the make |
+| gate_reset | digital in | closes every site gate's switch to VSS, high through the start-up hold and from each break until 2 us before settle falls |
 | out | analog out | channel output, resting at vcm, at most 1 pF of load |
 | vcm | analog out | output common mode (about 1.1 V) |
 | VDD, VSS | supply | 1.62 to 1.98 V |
@@ -49,7 +50,7 @@ is given, with the range over the three corners.
 | noise at the site gate, 300 Hz to 5 kHz | `noise` | at most 8 uVrms | 5.29 uVrms (ff_hot) | 4.75 to 5.29 |
 | noise at the site gate, 1 to 300 Hz (stretch) | `noise` | at most 12 uVrms | 6.01 uVrms (ff_hot) | 5.45 to 6.01 |
 | supply rejection at 1 kHz | `psrr` | at least 40 dB (stretch 55) | 66.6 dB (ss_cold) | 66.6 to 86.1 |
-| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 80.7 dB | 80.7 to 98.4 |
+| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 81.3 dB | 81.3 to 95.1 |
 | crosstalk from an unselected site at 1 kHz | `xtalk` | at most -60 dB | -118.5 dB (tt) | -118.6 to -118.5 |
 | supply current at tt | `idd` | at most 170 uA | 65.2 uA | |
 | LNA phase margin, lower of settle low and high | `loop` | at least 60 degrees | 93.4 degrees (ff_hot) | 93.4 to 94.9 |
@@ -57,6 +58,13 @@ is given, with the range over the three corners.
 | phase margin of the bias's Vgs-over-R loop | `bias_loop` | at least 60 degrees | 89.1 degrees (ff_hot) | 89.1 to 89.7 |
 | LPF capacitors' gate voltage above threshold | `lpf` | at least 0.4 V | 0.57 V (ff_hot) | 0.57 to 0.59 |
 | bias start-up from a 10 us supply ramp | `startup` | at most 100 us | 11.0 us (ss_cold) | 8.0 to 11.0 |
+| site gates' offset from rest after the start-up hold | `startup` | at most 10 mV | 3.45 mV (ff_hot) | 2.14 to 3.45 |
+| gate's offset 100 us after a re-request that follows a 0.3 V step, either sign | `regain` | at most 10 mV | 3.05 mV (ff_hot) | 2.13 to 3.05 |
+| gate's offset 100 us after the first make after power-up | `regain` | at most 10 mV | 3.04 mV (ff_hot) | 2.00 to 3.04 |
+| gain at 1 kHz after the step and the re-request | `regain` | 38 to 42 dB | 40.49 dB (ff_hot) | 40.22 to 40.49 |
+| supply rejection at 1 kHz after the step and the re-request | `regain` | at least 40 dB | 66.6 dB (ss_cold) | 66.6 to 86.1 |
+| capacitance that the gate reset switch adds to a gate | `gate_leak` | at most 20 fF | 1.29 fF (ff_hot) | 0.52 to 1.29 |
+| gate reset switch's off current over the pseudo-resistor's, at 10 mV (pending, unmet) | `gate_leak` | at most 0.1 | 1.52 (ss_cold) | 0.64 to 1.52 |
 | model minus transistor noise, 300 Hz to 5 kHz | `model` | -1 to 1 dB at tt | -0.006 dB (tt) | |
 | controller testbench, failed checks | `ctrl` | 0 | 0 | |
 | controller outputs unknown after reset | `ctrl` | 0 | 0 | |
@@ -69,8 +77,8 @@ an LVS match in netgen, and the selected gate's on-resistance from 1.0 to 1.2 V 
 1.4 kOhm, which is 1.10 kOhm at ss_cold and 0.59 to 1.10 kOhm over the corners (`core_ron`, extracted).
 
 The same runs print figures that no row judges. The electrode-referred noise from 300 Hz to 5 kHz, with the
-electrolyte's noise, is 5.65 to 6.29 uVrms. The LNA output is -0.76 to -0.11 mV from vcm_lna 10 us after settle
-falls (`channel`). In the `channel` record, site 4's 1.3 kHz tone reaches the output at -116.5 to -116.3 dB
+electrolyte's noise, is 5.65 to 6.29 uVrms. The LNA output is -3.04 to -1.18 mV from vcm_lna 10 us after settle
+falls (`channel`). In the `channel` record, site 4's 1.3 kHz tone reaches the output at -116.6 to -116.2 dB
 relative to the selected site's gain while site 5 is selected (`other_db`). It is fitted from 3.5 to 12 ms
 together with the selected tone, that tone's second and third harmonics, and a quadratic baseline that takes
 up the output's drift after settle, and it agrees with the `xtalk` bench's -118.5 dB at 1 kHz once scaled to
@@ -79,8 +87,11 @@ while the ramp itself takes 1 ms (`startup`). The LNA crosses over at 45.5 to 51
 at 6.7 to 8.6 MHz with settle high (`loop`). The bias's follower loop crosses over at 1.13 to 1.79 MHz with
 44 to 45 dB of gain margin (`bias_loop`). The filter alone has f0 of 9.29 to 11.73 kHz and Q of 0.706 to
 0.710 (`lpf`, with the bias cell). The distortion of a 1 kHz tone reaches 1 % at 3.35 to 4.01 mV peak at the
-electrode source (`linearity`). After a 0.3 V electrode step the site gate comes back within 1 mV in 11.8 to
-29.5 s on transistors with ngspice's default gmin, and the model's curve agrees within 0.34 mV (`overload`).
+electrode source (`linearity`). After a 0.3 V electrode step, with no request, the site gate comes back within 1 mV in 5.4
+to 9.9 s on transistors with ngspice's default gmin, and the model's curve agrees within 0.29 mV (`overload`).
+The times were 11.8 to 29.5 s before the gate reset switch was added. Its drain junction carries another
+1 pS of ngspice's gmin, so the gate's conductance at rest in the same bench's I-V sweep rose from 0.51 to
+1.51 pS at tt, far more than the switch's own off current adds.
 The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum. The crossings
 of the corners, run once outside CI, are in `doc/crossings.rst`.
 
@@ -101,8 +112,8 @@ and `signoff run signoff/core.toml` must see LVS fail with it.
 
 ## Using it
 
-`make test` is what CI runs: the project's own tests, the drawn core (`make layout`), the controller model
-for the channel run, then `signoff run` whole on every configuration in `signoff/`, then the list of open
+`make test` is what CI runs: the project's own tests, the drawn core (`make layout`), the controller images
+for the channel and regain runs (`make controllers`), then `signoff run` whole on every configuration in `signoff/`, then the list of open
 items in `signoff/pending`. `make sim` runs the main job, the `channel` bench at tt, and prints its figures.
 `signoff sim signoff/apus_mux.toml BENCH --corner CORNER` runs one bench at one corner while you design.
 
@@ -126,7 +137,7 @@ every failure is on the pending list, and `SIGNOFF FAIL` means that something fa
 |---|---|
 | `cells/` | one SPICE file a cell: `site`, `core`, `lna`, `lpf`, `bias`, and the top `apus_mux`, which only connects them |
 | `layout/` | the Magic script that draws the core, and the script that makes its picture |
-| `benches/` | ngspice decks, the electrode model, the controller's wrapper for the channel run, and the scripts that turn records into figures |
+| `benches/` | ngspice decks, the electrode model, the controller's wrapper for the channel and regain runs, and the scripts that turn records into figures |
 | `measure.py` | the measurements shared by the benches' scripts, the model, the datasheet's curves and the tests |
 | `model/` | the Python model of the channel's noise and overload recovery, with its block decks in `model/decks/` |
 | `rtl/` | the select controller `apus_ctrl` |
@@ -189,7 +200,9 @@ any time, also in the middle of a change.
 | gate reset released | A + 1 + SETTLE - RELEASE | site of addr | high | low | high |
 | settle ends | A + 1 + SETTLE | site of addr | low | low | low |
 
-HOLD is 1200, SETTLE is 60 (6 us) and RELEASE is 20 (2 us), all parameters. RELEASE must be at least 1 and
+HOLD is 1200, SETTLE is 100 (10 us) and RELEASE is 20 (2 us), all parameters. SETTLE was 60 until the
+gate reset came, and grew so that the reset outlasts the site output's settling after a make (see
+"Gate reset"). RELEASE must be at least 1 and
 less than SETTLE, and elaboration stops with an error otherwise.
 
 The `ctrl` bench (`benches/ctrl.py`) runs two testbenches in Icarus. `tb/apus_ctrl_tb.sv` compares the RTL
@@ -204,10 +217,49 @@ the output bits (11 in all) that are unknown after reset. A planted fault,
 `tests/faults/settle_from_break.patch`, counts settle and the gate reset from the break, and `signoff run`
 must see `ctrl_bench` fail with it.
 
-In the `channel` bench the controller itself drives the pins. `benches/channel_ctrl.sv` wraps it with the
-clock and the requests (site 4 after the start-up hold, site 5 at 1 ms), and ngspice runs it in Icarus
-through `d_cosim`. Its outputs reach the pins through bridges with 1 ns edges and the rig's 1 kOhm. The
-wrapper is compiled by `make` into `build/ctrl/channel_ctrl.vvp` before signoff runs.
+In the `channel` and `regain` benches the controller itself drives the pins. `benches/channel_ctrl.sv` wraps
+it with the clock and two requests, and ngspice runs it in Icarus through `d_cosim`. Its outputs reach the
+pins through bridges with 1 ns edges and the rig's 1 kOhm. `make controllers` compiles the wrapper twice
+before signoff runs: `build/ctrl/channel_ctrl.vvp` requests site 4 after the start-up hold and site 5 at
+1 ms, and `build/ctrl/regain_ctrl.vvp` requests site 3 after the hold and site 3 again at 500 us.
+
+## Gate reset
+
+Every site gate, the reference site's too, has a switch to VSS, the return of its pseudo-resistor
+(`xreset` in `cells/site.spice`, a thick-oxide nfet_g5v0d10v5 with w=0.42 and l=8), and the nine switches
+share the pin `gate_reset`. The controller drives it as described above, so each record starts with the
+gate at its rest: after power-up, when the gates have followed the sites' outputs up by 0.23 to 0.27 V
+during the supply ramp, after a site change, and after a request that follows an electrode overload. Without
+a request an overloaded gate still relaxes only through its pseudo-resistor, in seconds (`overload`). At
+rest both ends of the switch sit on VSS, so it does not move the gate's level.
+
+The `startup` bench drives `gate_reset` as the controller does (high from the start of the 10 us supply ramp
+until 120 us after it) and prints `startup_gate_mv`, the largest offset of a site or reference gate from its
+rest 170 us after the hold. The rest comes from the operating point with the supply steady, where every gate
+sits exactly on VSS. What remains is the switches' charge injection, 2.1 to 3.5 mV.
+
+The `regain` bench runs the whole channel with the controller in `d_cosim`. Site 3 is selected after the
+start-up hold, its electrode source steps by 0.3 V at 300 us (a second run steps by -0.3 V, and the rows
+take the worse), and the controller requests site 3 again at 500 us. The bench prints the gate's offset
+from its rest 100 us after that make (`regain_gate_mv`) and 100 us after the first make (`first_gate_mv`).
+The first make is the harder case, because mo floats between 0.03 and 0.26 V with no site selected, and the
+site output, pulled down by C1's charge, takes up to 4 us to return and couples that return into the gate.
+The reset therefore stays closed for 8 us after a make. A 100 uV, 1 kHz tone on the electrode source is
+fitted from 2.5 to 5.5 ms for the gain (`regain_db`). A 10 mV, 1 kHz tone on VDD is added from 5.5 ms, and
+the supply's part of the output is the 1 kHz phasor fitted from 6 to 9 ms less the first window's, which
+gives the supply rejection referred to the input (`regain_psrr_db`). With the planted fault below, which
+leaves the reset without effect, the gate stays 295 mV up and at ss_cold the supply rejection reads 31.9 dB
+while the gain still reads 40.0 dB (`regain` on the patched copy, +0.3 V, run once outside CI).
+
+The `gate_leak` bench (`benches/gate_leak.py`) copies the site from the netlist that signoff hands it, once
+with the switch's source and body on a separate return and once without the switch, and holds both gates
+at 10 mV with gmin at 1e-15. It prints the switch's off current against the pseudo-resistor's
+(`leak_ratio`) and the capacitance that the switch adds at 1 kHz (`reset_gate_ff`). The target for the
+current is a tenth, and the switch carries 0.64 to 1.52 times the pseudo-resistor's current, because its
+drain junction sits on the gate. That row stands in `signoff/pending`, and the three attempts are in
+`doc/design_notes.rst`. The switch's noise is a line of its own in the model, at most 0.003 uVrms from
+300 Hz to 5 kHz. A planted fault, `tests/faults/reset_to_mid.patch`, returns the switch to the
+pseudo-resistor's midpoint instead of VSS, and `signoff run` must see `startup_gate` fail with it.
 
 ## Controller layout
 

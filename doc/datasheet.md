@@ -6,7 +6,8 @@ electrodes by 40 dB over a 1 Hz to 10 kHz band, with 5 uVrms or less of noise re
 300 Hz to 5 kHz. Each site is a pfet source follower whose gate is the electrode plate. A blind reference site
 of the same design, coupled to the bath by 2.57 pF, makes the channel pseudo-differential, so a disturbance
 on the supply or the bias reaches both amplifier inputs alike and is rejected. A select controller,
-`apus_ctrl`, switches between sites with a break, a make and a settle time.
+`apus_ctrl`, switches between sites with a break, a make and a settle time, and resets every site gate to
+VSS after power-up and at every make, so each record starts with the gate at its rest.
 
 ## Block diagram
 
@@ -18,7 +19,7 @@ on the supply or the bias reaches both amplifier inputs alike and is rejected. A
        Cref 2.57 pF MIM                                               C1   +--C2 to VSS, Rpr and settle to vcm_lna
  bias: beta multiplier with start-up, feeding vb, vbt, vbo, vbf, vcm_lna and vcm
 
- apus_ctrl (10 MHz): clk, rst_n, go, addr[2:0] in; sel[7:0], settle, busy out
+ apus_ctrl (10 MHz): clk, rst_n, go, addr[2:0] in; sel[7:0], settle, gate_reset, busy out
 ```
 
 ## Pins
@@ -29,6 +30,7 @@ on the supply or the bias reaches both amplifier inputs alike and is rejected. A
 | bath | analog in | bath (reference electrode), the bottom plate of the reference site's 2.57 pF |
 | sel0 to sel7 | digital in | one-hot site select, from `apus_ctrl` |
 | settle | digital in | holds the LNA and filter inputs at their common modes, from `apus_ctrl` |
+| gate_reset | digital in | closes every site gate's switch to VSS, the reference site's too, from `apus_ctrl` |
 | out | analog out | channel output, resting at vcm |
 | vcm | analog out | output common mode, about 1.1 V |
 | VDD, VSS | supply | 1.62 to 1.98 V |
@@ -62,31 +64,40 @@ sites, LNA, low-pass filter and bias simulated from their schematics.
 | gain, electrode source to out | 1 kHz | 40.22 | 40.38 | 40.49 | dB | `ac` |
 | gain, whole channel in transient | 100 uV at 1 kHz, controller driving the pins | 40.22 | 40.38 | 40.49 | dB | `channel` |
 | upper -3 dB frequency | 1 pF on out | 9.02 | 10.05 | 11.37 | kHz | `ac` |
-| lower -3 dB frequency | default gmin (see below) | 0.71 | 0.82 | 2.42 | Hz | `ac` |
+| lower -3 dB frequency | default gmin (see below) | 0.72 | 0.83 | 2.43 | Hz | `ac` |
 | noise at the site gate, 300 Hz to 5 kHz | electrolyte excluded | 4.75 | 4.93 | 5.29 | uVrms | `noise` |
 | noise at the site gate, 1 to 300 Hz | electrolyte excluded | 5.45 | 5.65 | 6.01 | uVrms | `noise` |
 | noise at the electrode source, 300 Hz to 5 kHz | electrolyte included | 5.65 | 5.87 | 6.29 | uVrms | `noise` |
 | model noise minus transistor noise, 300 Hz to 5 kHz | | -0.08 | -0.006 | +0.10 | dB | `model` (tt in `signoff run`, the others with `signoff sim --corner`) |
 | supply rejection from VDD, input-referred | 1 kHz | 66.6 | 86.1 | 86.1 | dB | `psrr` |
-| supply rejection, 20 mismatch samples | 1 kHz, tt | 80.7 | | 98.4 | dB | `psrr` |
+| supply rejection, 20 mismatch samples | 1 kHz, tt | 81.3 | | 95.1 | dB | `psrr` |
 | crosstalk from an unselected site | 1 kHz, worst of seven | -118.6 | -118.5 | -118.5 | dB | `xtalk` |
-| total harmonic distortion | 1 mV peak at 1 kHz | 0.040 | 0.043 | 0.063 | % | `linearity` |
+| total harmonic distortion | 1 mV peak at 1 kHz | 0.044 | 0.044 | 0.063 | % | `linearity` |
 | input for 1 % distortion | 1 kHz, peak at the electrode source | 3.35 | 3.98 | 4.01 | mV | `linearity` |
-| LNA output offset 10 us after settle falls | site change from 4 to 5 | -0.76 | -0.16 | -0.11 | mV | `channel` |
+| LNA output offset 10 us after settle falls | site change from 4 to 5 | -3.04 | -1.18 | -1.18 | mV | `channel` |
 | supply current | tt, idle, all nine sites biased | | 65.2 | | uA | `idd` |
 | bias start-up from a 10 us supply ramp | to within 5 % | 8.0 | 10.3 | 11.0 | us | `startup` |
+| site gates' offset from rest after the start-up hold | largest of nine, gate_reset as driven by `apus_ctrl` | 2.14 | 2.59 | 3.45 | mV | `startup` |
+| gate offset 100 us after a re-request | after a 0.3 V electrode step, worse sign | 2.15 | 2.59 | 3.05 | mV | `regain` |
+| gate offset 100 us after the first make | mo floating before it | 2.00 | 2.56 | 3.04 | mV | `regain` |
+| gain after the step and the re-request | 1 kHz | 40.22 | 40.38 | 40.49 | dB | `regain` |
+| supply rejection after the step and the re-request | 1 kHz, worse sign | 66.6 | 86.1 | 86.1 | dB | `regain` |
+| capacitance of the gate reset switch on a gate | 1 kHz | 0.52 | 0.71 | 1.29 | fF | `gate_leak` |
+| gate reset switch's off current over the pseudo-resistor's | 10 mV on the gate, gmin 1e-15 | 0.64 | 0.64 | 1.52 | | `gate_leak` (target 0.1, not met) |
 | LNA phase margin | lower of settle low and high | 93.4 | 94.9 | 94.9 | degrees | `loop` |
 | LNA unity-gain frequency | settle low | 45.5 | 48.9 | 51.0 | kHz | `loop` |
-| overload recovery to 1 mV | 0.3 V electrode step, default gmin | 11.8 | 29.0 | 29.5 | s | `overload` (transistors and model agree within 0.34 mV) |
+| overload recovery to 1 mV, no request | 0.3 V electrode step, default gmin | 5.44 | 9.76 | 9.85 | s | `overload` (transistors and model agree within 0.29 mV) |
 
 The electrode-referred noise includes the electrolyte's own 4kTR noise, 3.09 uVrms at the gate at tt
 (`model`). The lower corner and the overload recovery are both set by the TOhm pseudo-resistors, beside
 which ngspice's default gmin of 1 pS carries much of the current. With gmin at 1e-15 the lower corner moves
-from 0.83 to 0.014 Hz at tt and from 2.4 to 1.5 Hz at ff_hot (`ac` deck run once outside CI), and the
-recovery to 1 mV takes 23.4 s at ff_hot and about 2200 s at tt (the model with its gate I-V swept at gmin
-1e-15, run once outside CI). At ss_cold that sweep does not converge. Treat the recovery times as lower
-bounds. With the pseudo-resistors alone, an overload at the plate can leave a site offset for more than half
-an hour at tt.
+from 0.83 to 0.014 Hz at tt and from 2.4 to 1.5 Hz at ff_hot (`ac` deck run once outside CI, before the gate
+reset switch was added). The gate reset switch's drain junction brings one more gmin to the gate, which took
+the recovery from 11.8 to 29.5 s down to the 5.4 to 9.9 s above. Before the switch was added, the model gave
+23.4 s at ff_hot and about 2200 s at tt with gmin at 1e-15 (its gate I-V swept once outside CI), and at
+ss_cold that sweep did not converge. Those runs were not repeated with the switch, whose off current is
+about that of the pseudo-resistor at tt. Treat the recovery times as lower bounds, and request the site
+again after an overload: the gate reset then brings the gate back within 100 us (below).
 
 ## Typical curves
 
@@ -108,13 +119,20 @@ Supply rejection from VDD, referred to the input, at the three corners and in 20
 
 A site change from 4 to 5 in the whole-channel run at tt (`channel`). `apus_ctrl` runs in Icarus inside
 ngspice and drives the pins through 1 kOhm. sel4 falls at the break, sel5 rises one clock cycle later, and
-settle falls 60 cycles after the make. The pins move 3 us after the controller's own time, a simulation
+settle falls 100 cycles after the make. The pins move 3 us after the controller's own time, a simulation
 delay that keeps ngspice from retaking a step behind Icarus.
 
 ![Site gate recovery after a 0.3 V electrode step](recovery.png)
 
 The site gate after a 0.3 V step at the electrode source, on transistors and in the model, at the three
 corners (`overload`, default gmin).
+
+![A site overloaded and requested again](regain.png)
+
+Site 3's electrode source steps by 0.3 V at the three corners, and 200 us later the controller requests
+site 3 again (`regain`). The gate swings while the new make charges mo and the reset closes, and it is at
+rest within 5 us. The output slews back to its level in about 200 us and then carries the tones from which
+the gain and the supply rejection after the overload are fitted.
 
 ![The drawn core](core_layout.png)
 
@@ -169,23 +187,41 @@ potentials and field potentials of up to about 1 mV stay well inside this range.
 
 At power-up the bias starts in about 11 us at most. Hold `apus_ctrl` in reset until the supply is up. After
 reset it keeps settle high and ignores requests for 120 us, which covers the bias start-up at every corner.
-Then request a site with a one-cycle pulse on `go` while `busy` is low. The controller breaks for one cycle,
-makes the new select and holds settle for 6 us, and the channel records 10 us after settle falls with an
-output offset under 1 mV. settle does not clear an overload held on a site gate, which relaxes only through
-its pseudo-resistor (see the recovery row above).
+It also holds `gate_reset` high through that hold, which returns every site gate from the 0.23 to 0.27 V
+that it picks up during the supply ramp to within 3.5 mV of its rest. Then request a site with a one-cycle
+pulse on `go` while `busy` is low. The controller breaks for one cycle, makes the new select and holds settle
+for 10 us. `gate_reset` is high from the break until 2 us before settle falls, so the LNA's settle removes
+the switches' charge injection. The channel records 10 us after settle falls with an LNA offset of 1.2 to
+3.0 mV. settle alone does not clear an overload held on a site gate, but a request does: request the site
+again, and its gate is back within 3.1 mV of its rest 100 us after the make (`regain`). Without a request
+the gate relaxes only through its pseudo-resistor (see the recovery row above).
 
 | controller figure | value |
 |---|---|
 | start-up hold after reset | 1200 cycles, 120 us |
 | break | 1 cycle, 100 ns |
-| settle after the make | 60 cycles, 6 us |
+| gate reset after the make | 80 cycles, 8 us |
+| settle after the make | 100 cycles, 10 us |
 | setup slack, worse of ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | 76.9 ns |
 | hold slack, same corners | 0.239 ns |
 | routing violations | 0 |
-| area on sky130hd | 211 cells (27 flip-flops, 77 taps), 1574 um^2, in a 100 by 100 um die |
+| area on sky130hd | 217 cells (28 flip-flops, 77 taps), 1718 um^2, in a 100 by 100 um die |
 
 The slack and violation figures come from the `flow` bench (the stock OpenROAD flow on sky130hd, timed
 with extracted parasitics). The area comes from the same flow's reports.
+
+## Two selects high
+
+Keep the selects one-hot. With two sites selected at once (sites 3 and 4), their followers are shorted through
+their gates and the output averages the two sites. Nothing is damaged and nothing latches: the supply
+current is unchanged to five digits. The gain and the supply rejection both fall by 6.0 dB (`ac`, `psrr` and
+`idd` with `--at second=4`, every corner, run once outside CI).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain at 1 kHz, one site / two sites (dB) | 40.38 / 34.36 | 40.22 / 34.20 | 40.49 / 34.47 |
+| supply rejection at 1 kHz, one site / two sites (dB) | 86.1 / 80.1 | 66.6 / 60.6 | 75.4 / 69.4 |
+| supply current, one site / two sites (uA) | 65.195 / 65.195 | 61.425 / 61.425 | 69.313 / 69.313 |
 
 ## Limits of this data
 
