@@ -155,10 +155,10 @@ and the bench's post script was then run on that folder:
 .. code-block:: console
 
    $ SPICE_USERINIT_DIR=DIR ngspice -b run_high.sp > run_high.log
-   $ cd /work/main && SIGNOFF_DIR=RUN_FOLDER python3 -m benches.regain_post > RUN_FOLDER/post_high.log
+   $ SIGNOFF_DIR=RUN_FOLDER python3 -m benches.regain_post > RUN_FOLDER/post_high.log
 
-The post module is the one that signoff/apus_mux.toml names for the bench (``model.overload`` for
-``overload``).
+The post script runs from the project root, and its module is the one that signoff/apus_mux.toml names
+for the bench (``model.overload`` for ``overload``).
 
 DIR holds a ``.spiceinit`` with the settings of the one that signoff writes (one thread, ``ng_nomodcheck``,
 ``norefvalue``, ``numdgt=10``, ``ngbehavior=hsa`` and the project's root on the source path). Every plain
