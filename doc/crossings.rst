@@ -279,3 +279,29 @@ offset after settle have no rows.
        ``settle_offset_mv``)
      - -0.43
      - -1.13
+
+The ``model`` bench, which simulates the blocks and the channel itself, was run at the same four crossings.
+At ss, 70 C and ff, 70 C it ran through ``signoff sim`` with the same ``--at`` settings. With R and C high
+or low it ran as ``python3 -m benches.model_bench`` from the project root, given the cells and the tt header
+that signoff wrote for its tt run, with the resistor and capacitor files changed to the high or low ones,
+and the same ``.spiceinit``. The model agrees with the channel's ``.noise`` within 0.1 dB at every crossing,
+against the ``model_noise`` row's 1 dB at tt (core extracted, other cells schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - ss, 70 C, 1.62 V
+     - ff, 70 C, 1.62 V
+     - tt, R and C high
+     - tt, R and C low
+   * - model minus transistor noise, 300 Hz to 5 kHz, dB (``model``)
+     - -0.059
+     - +0.096
+     - -0.074
+     - +0.074
+   * - transistor noise at the gate, 300 Hz to 5 kHz, uVrms (``model``)
+     - 5.42
+     - 5.32
+     - 5.09
+     - 4.85
