@@ -41,7 +41,7 @@ picture: build/layout/core.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
 
 # controllers for the channel and regain runs, loaded by ngspice's d_cosim
-CONTROLLERS := build/ctrl/channel_ctrl.vvp build/ctrl/regain_ctrl.vvp
+CONTROLLERS := build/ctrl/channel_ctrl.vvp build/ctrl/regain_ctrl.vvp build/ctrl/scan_ctrl.vvp
 controllers: $(CONTROLLERS)
 
 build/ctrl/channel_ctrl.vvp: rtl/apus_ctrl.sv benches/channel_ctrl.sv
@@ -53,6 +53,11 @@ build/ctrl/regain_ctrl.vvp: rtl/apus_ctrl.sv benches/channel_ctrl.sv Makefile
 	mkdir -p $(@D)
 	iverilog -g2012 -s channel_ctrl -P channel_ctrl.FIRST_SITE=3 -P channel_ctrl.SECOND_SITE=3 \
 	  -P channel_ctrl.SECOND_REQUEST_US=500 -o $@ $(filter %.sv,$^)
+
+# scan from reset with 2 ms record windows
+build/ctrl/scan_ctrl.vvp: rtl/apus_ctrl.sv benches/scan_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s scan_ctrl -o $@ $^
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -81,7 +86,7 @@ flow:
 
 # datasheet curves from the benches at every corner; outside CI, the PNG files are committed
 plots: check-tools layout $(CONTROLLERS)
-	for bench in ac psrr model channel overload regain; do \
+	for bench in ac psrr model channel overload regain scan; do \
 	  signoff sim signoff/apus_mux.toml $$bench || exit 1; \
 	done
 	$(PYTHON) -m doc.plots build/signoff doc

@@ -27,10 +27,13 @@ module channel_ctrl #(
         .rst_n      (rst_n),
         .go         (go),
         .addr       (addr),
+        .scan       (1'b0),
         .sel        (sel),
         .settle     (settle),
         .gate_reset (gate_reset),
-        .busy       (busy)
+        .busy       (busy),
+        .valid      (),
+        .site       ()
     );
 
     // drive the pins, settle and gate_reset inverted

@@ -9,13 +9,19 @@ import measure
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = ["rtl/apus_ctrl.sv"]
 
-# testbench, its sources besides the RTL, and the figure that it prints
+# the product's size and a large one
+SITES = [8, 64]
+
+# testbench, its sources besides the RTL, the figures that it prints, and its parameters that are set to
+# the RTL's defaults
 BENCHES = [
-    ("apus_ctrl_tb", ["tb/apus_ctrl_tb.sv", "tb/apus_ctrl_ref.sv"], "failures"),
-    ("apus_ctrl_reset_tb", ["tb/apus_ctrl_reset_tb.sv"], "reset_unknowns"),
+    ("apus_ctrl_tb", ["tb/apus_ctrl_tb.sv", "tb/apus_ctrl_ref.sv"], ["failures"],
+     {"PRODUCT_WAIT": "WAIT", "PRODUCT_RECORD": "RECORD"}),
+    ("apus_ctrl_reset_tb", ["tb/apus_ctrl_reset_tb.sv"], ["failures", "reset_unknowns"], {}),
 ]
 
 RUN_ERROR = re.compile(r"^(error|vvp error|fatal)\b|\$fatal|\$error", re.IGNORECASE)
+SITES_LINE = re.compile(r"^ctrl(?:_reset)?_tb: SITES (\S+),")
 
 
 def read_count(text, name):
@@ -29,46 +35,98 @@ def read_count(text, name):
     return int(values[0])
 
 
+def read_sites(text):
+    """The number of sites that a testbench reports in its header line."""
+    values = [match.group(1) for match in map(SITES_LINE.match, text.splitlines()) if match]
+    if len(values) != 1:
+        raise measure.MeasureError(f"the output has {len(values)} 'SITES N' header lines, expected exactly one")
+    if not re.fullmatch(r"\d+", values[0]):
+        raise measure.MeasureError(f"'SITES {values[0]}' is not a count")
+    return int(values[0])
+
+
+def read_defaults(text, names):
+    """The default values of the named 'parameter int' declarations in a module's source."""
+    defaults = {}
+    for name in names:
+        pattern = re.compile(rf"^\s*parameter\s+int\s+{re.escape(name)}\s*=\s*([^,\s)]*)", re.MULTILINE)
+        values = pattern.findall(text)
+        if len(values) != 1:
+            raise measure.MeasureError(f"the RTL declares 'parameter int {name}' {len(values)} times, expected once")
+        if not re.fullmatch(r"\d+", values[0]):
+            raise measure.MeasureError(f"the RTL's default {name} = {values[0]} is not a whole number")
+        defaults[name] = int(values[0])
+    return defaults
+
+
 def run_errors(text):
     """The lines of a vvp run that report an error."""
     return [line for line in text.splitlines() if RUN_ERROR.search(line.strip())]
 
 
-def run_bench(folder, top, sources, figure):
+def run_bench(folder, top, sources, figures, sites, settings):
     # compile the testbench with the RTL from this tree
-    image = os.path.join(folder, f"{top}.vvp")
+    name = f"{top}_sites{sites}"
+    image = os.path.join(folder, f"{name}.vvp")
     files = [os.path.join(ROOT, path) for path in sources + RTL]
-    command = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", image] + files
-    print(f"ctrl: compiling {top}")
+    options = []
+    for key, value in {"SITES": sites, **settings}.items():
+        options += ["-P", f"{top}.{key}={value}"]
+    command = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", image] + options + files
+    shown = ", ".join(f"{key} {value}" for key, value in settings.items())
+    print(f"ctrl: compiling {top} with SITES {sites}" + (f", {shown}" if shown else ""), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
-    with open(os.path.join(folder, f"{top}_compile.log"), "w") as log:
+    with open(os.path.join(folder, f"{name}_compile.log"), "w") as log:
         log.write(result.stdout + result.stderr)
     if result.returncode != 0:
         for line in (result.stdout + result.stderr).splitlines():
             print(f"ctrl: iverilog: {line}")
-        raise measure.MeasureError(f"iverilog failed on {top} (exit {result.returncode})")
+        raise measure.MeasureError(f"iverilog failed on {top} with SITES {sites} (exit {result.returncode})")
 
-    # run it and keep its log
-    print(f"ctrl: running {top}")
-    result = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, cwd=folder)
-    text = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{top}.log"), "w") as log:
+    # run it, passing its progress lines on as they come
+    print(f"ctrl: running {top} with SITES {sites}", flush=True)
+    lines = []
+    with subprocess.Popen(["vvp", "-n", image], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                          cwd=folder) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if line.startswith(("ctrl_tb:", "ctrl_reset_tb:")):
+                print(line, end="", flush=True)
+    text = "".join(lines)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
         log.write(text)
-    for line in text.splitlines():
-        if line.startswith(("ctrl_tb:", "ctrl_reset_tb:")):
-            print(line)
     errors = run_errors(text)
     for line in errors:
         print(f"ctrl: vvp: {line}")
-    if result.returncode != 0 or errors:
-        raise measure.MeasureError(f"vvp failed on {top} (exit {result.returncode})")
-    return read_count(text, figure)
+    if process.returncode != 0 or errors:
+        raise measure.MeasureError(f"vvp failed on {top} with SITES {sites} (exit {process.returncode})")
+
+    # refuse a run at another size than asked for
+    reported = read_sites(text)
+    if reported != sites:
+        raise measure.MeasureError(f"{top} reports SITES {reported}, it was compiled with SITES {sites}")
+    return {figure: read_count(text, figure) for figure in figures}
 
 
 def main():
     folder = measure.run_folder()
-    counts = {figure: run_bench(folder, top, sources, figure) for top, sources, figure in BENCHES}
-    for figure, count in counts.items():
+
+    # the RTL's own defaults for the testbench's product pair
+    with open(os.path.join(ROOT, RTL[0])) as source:
+        defaults = read_defaults(source.read(), ["WAIT", "RECORD"])
+    print(f"ctrl: RTL defaults WAIT {defaults['WAIT']}, RECORD {defaults['RECORD']}", flush=True)
+
+    # sum each figure over the testbenches and sizes
+    totals = {"failures": 0, "reset_unknowns": 0}
+    for sites in SITES:
+        for top, sources, figures, taken in BENCHES:
+            settings = {key: defaults[name] for key, name in taken.items()}
+            counts = run_bench(folder, top, sources, figures, sites, settings)
+            shown = ", ".join(f"{figure} {count}" for figure, count in counts.items())
+            print(f"ctrl: {top} with SITES {sites}: {shown}", flush=True)
+            for figure, count in counts.items():
+                totals[figure] += count
+    for figure, count in totals.items():
         print(f"{figure} = {count}")
 
 

@@ -9,7 +9,7 @@ vss VSS 0 0
 rbath bath 0 1k noisy={rnoisy}
 
 * electrodes, each driven by its own extracellular source
-vs0 s0 bath dc 0 ac 0
+vs0 s0 a0 dc 0 ac 0
 vs1 s1 bath dc 0 ac 0
 vs2 s2 bath dc 0 ac 0
 vs3 s3 a3 dc 0 ac 0
@@ -18,8 +18,10 @@ vs5 s5 bath dc 0 ac 0
 vs6 s6 bath dc 0 ac 0
 vs7 s7 bath dc 0 ac 0
 
-* an artefact in series with site 3's source, which the regain bench steps
+* artefacts in series with the sources of site 3, which the regain bench steps, and of site 0, which the
+* scan bench steps to drive the output to a rail
 vartefact a3 bath dc 0
+vsaturate a0 bath dc 0
 
 * the electrode models
 xe0 s0 e0 electrode noisy={rnoisy}

@@ -305,3 +305,51 @@ against the ``model_noise`` row's 1 dB at tt (core extracted, other cells schema
      - 5.32
      - 5.09
      - 4.85
+
+Scan
+----
+
+The ``scan`` bench was run at the same four crossings with the product's controller image (WAIT 4000
+cycles, 2 ms record windows), after ``make layout controllers``. It simulates the core extracted from its
+layout and the site, LNA, LPF and bias as schematics. ss at 70 C and ff at 70 C ran through signoff:
+
+.. code-block:: console
+
+   $ signoff sim signoff/apus_mux.toml scan --corner ss_cold --at temp=70 --out build/signoff/final_ss70_scan
+   $ signoff sim signoff/apus_mux.toml scan --corner ff_hot --at vdd=1.62 --out build/signoff/final_ff70_scan
+
+For typical transistors with R and C high or low, ``scan`` was run with ``--corner tt`` into
+build/signoff/final_tthigh_scan and final_ttlow_scan, and its run.sp was copied and changed to the high or
+low resistor and capacitor files as described above. The copy ran with plain ngspice and signoff's
+``.spiceinit`` of the same run (``SPICE_USERINIT_DIR=build/signoff/final_tthigh_scan/spice``), and
+``python3 -m benches.scan_post`` read the record. Every log ends without an error line, every run met both
+rows, and the shortest wait stays under the 400 us of WAIT everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - ss, 70 C, 1.62 V
+     - ff, 70 C, 1.62 V
+     - tt, R and C high
+     - tt, R and C low
+   * - each visit's own tone, gain farthest from 40 dB, dB (``scan_gain_db``)
+     - 40.20
+     - 40.47
+     - 40.21
+     - 40.54
+   * - largest other site's tone in a window against its own, dB (``scan_other_db``)
+     - -84.9
+     - -84.2
+     - -85.7
+     - -90.1
+   * - shortest wait after settle for -60 dB, us (``scan_wait_us``)
+     - 270
+     - 210
+     - 290
+     - 220
+   * - out at the end of the rail-driven visit, V from vcm
+     - -0.84
+     - -0.83
+     - -0.81
+     - -0.84

@@ -210,6 +210,40 @@ offset. Any XSPICE device makes ngspice set trtol to 1, so the deck with the con
 **The tone fit refused the record at reltol=1e-5** (time must rise). Cause: two points 40 fs apart print as
 equal with ngspice's default 11 digits. Fix: ``channel.dat`` is written with 15 digits.
 
+Scan
+----
+
+Figures in this section come from ``signoff sim signoff/apus_mux.toml scan`` at the corner named, with the
+core extracted. While WAIT was chosen, the scan image was built from a copy of the RTL with WAIT at 6000
+cycles (600 us) and the deck's schedule set to match, and the shortest wait was read from those runs.
+
+**The plan's 300 us of WAIT was too short after a rail-driven visit.** Fitted over a 2 ms window, the visit
+after one whose output sat 0.82 to 0.84 V below vcm needed 320 us after settle falls to keep every other
+site's tone at or under -60 dB at ss_cold, 260 us at tt and 210 us at ff_hot (``scan_wait_us``). Cause: the
+filter's integrators start the visit where the previous one left them, and they slew back at their tail
+current into the MOS capacitors, about 3 mV/us at ss_cold. settle resets the LNA and the filter's input ``x`` but not
+the integrators. Fix: WAIT grows to 4000 cycles (400 us). The integrators are not returned to vcm during
+settle, because vcm is the bias's resistor string, about 1.1 MOhm, and the integrators' 43.5 pF of charge
+0.6 V off would drag it for about 50 us, long past the 10 us settle, and leave the filter 0.4 V off. With
+WAIT at 400 us the rail-driven visit is 200 us shorter and ends 0.81 to 0.83 V below vcm. The shortest wait
+then reads 310 us at ss_cold, 260 us at tt and 210 us at ff_hot, and at the crossings 270 us at ss, 70 C,
+210 us at ff, 70 C, 1.62 V, and 290 and 220 us at tt with resistors and capacitors high and low.
+
+**A single electrode step did not drive out to a rail.** A 50 mV step on site 0's source in the middle of
+its visit left out only 0.31 to 0.39 V above vcm (a step down at the electrode) or 0.45 to 0.52 V below it
+(a step up) at the end of the visit, read over its last 50 us. Cause: the filter is AC-coupled. The LNA's output rests 0.5 V above
+VSS, so a step up at the electrode moves ``x`` down by 0.5 V at most. A step down moves the LNA's output to
+VDD, but ``x`` then clamps at about vcm + 0.5 V through the settle switch's drain junction into its n-well,
+which sits on vcm, and relaxes from there. Fix: the bench's artefact is biphasic. Site 0's source steps
+down by 50 mV at 200 us, inside its wait, and up by 100 mV at 1.2 ms. The LNA's output goes from VDD to
+VSS, ``x`` falls below VSS, and out sits at its lower limit, 0.82 to 0.84 V below vcm at the end of the
+visit with WAIT at 600 us. The opposite order (up, then down) ends only 0.33 to 0.41 V above vcm and needs
+less wait (130 us at ff_hot and 190 us at tt, against 210 and 260 us), so the bench runs only the order
+that ends low. At the break after the rail-driven visit, out moves up by about 0.7 V for about a
+microsecond while the settle switch pulls ``x`` from below VSS to vcm, and then resumes from its rail.
+This happens inside settle and only after ``x`` has been driven below VSS. The post
+script stops with an error if the rail-driven visit ends less than 0.5 V from vcm.
+
 Drawn core
 ----------
 

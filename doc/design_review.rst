@@ -4,9 +4,10 @@ Design review
 The plan was reviewed by reading, before any circuit was drawn, by reviewers who had only the
 specification and the plan. Each finding below is a failing case that was worked through by hand. The
 plan carries every fix. The last column names the bench or run that covers the case, and says so where
-that bench does not exist yet. Rows C1 and C2 come from a later review of the plan's gate reset, scan and
-column sections, made the same way with the built channel at hand, and both cases were confirmed on the
-channel with the core extracted before the gate reset was added.
+that bench does not exist yet. Rows C1 to C5 come from a later review of the plan's gate reset, scan and
+column sections, made the same way with the built channel at hand. C1 and C2 were confirmed on the channel
+with the core extracted before the gate reset was added. D1 comes from a review of the column's enables and
+the drawn blocks.
 
 .. list-table::
    :header-rows: 1
@@ -120,3 +121,34 @@ channel with the core extracted before the gate reset was added.
      - ``startup`` at every corner (``startup_gate``), with ``gate_reset`` driven as the controller drives
        it. The planted fault ``reset_to_mid`` returns the switch to the pseudo-resistor's midpoint and must
        fail ``startup_gate``. The ``ctrl`` bench checks the pin's timing against the reference model
+   * - C3
+     - Fully disabled column sites let their sources fall 0.3 to 0.55 V below mo, which forward-biases the
+       off gate's p+ diffusion at mo into its n-well on the site side. Each disabled site then couples to
+       mo at about -60 dB, and all 63 in phase at about -22 dB at ff_hot.
+     - Serious
+     - A disabled site keeps a trickle of a quarter of its current, so its source moves about 0.07 V, and
+       the column's decks stop if a disabled output is more than 0.1 V below mo.
+     - Not yet covered: the 64-site column is not built.
+   * - C4
+     - A column site enabled only one visit in 32 has its gate pulled toward VSS on average by its
+       pseudo-resistor, so at its visit the gate sits near k times its source's fall (k up to 0.33).
+     - Serious
+     - The trickle current, and the gate reset at every make.
+     - Not yet covered: the 64-site column is not built.
+   * - C5
+     - WAIT assumed a linear filter. After a visit that drove the output to a rail, the filter's integrators
+       slew back at their tail current, about 3 mV/us at ss_cold, and still hold about 16 mV when a 200 us
+       WAIT ends.
+     - Serious
+     - WAIT covers the slewing case. It was found to need up to 320 us at ss_cold and is 4000 cycles
+       (400 us).
+     - ``scan`` at every corner (``scan_gain`` and ``scan_other``), whose first visit drives out to its
+       lower rail ahead of the measured visits. It prints ``scan_wait_us``, the shortest wait that would
+       have held every window at -60 dB. Run once at the crossings (``doc/crossings.rst``)
+   * - D1
+     - C5's first fix returned the filter's integrators to vcm during settle. vcm is the bias's resistor
+       string, about 1.1 MOhm with 30 fF, so the integrators' 43.5 pF of charge drags it by almost the
+       whole offset and leaves the filter 0.4 to 0.5 V off vcm after settle.
+     - Serious
+     - No switch returns the integrators to vcm. WAIT covers a rail-driven visit.
+     - ``scan`` at every corner, as for C5, on the eight-site channel. Not yet covered on the column

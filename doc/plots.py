@@ -195,6 +195,47 @@ def regain(root, folder):
     save(figure, os.path.join(folder, "regain.png"))
 
 
+def scan(root, folder):
+    path = run(root, "scan", "tt", "scan.dat")
+    time, (out, valid, site0, site1, site2, settle, vcm, vdd) = measure.read_columns(path, 8)
+    threshold = np.median(vdd) / 2
+    site = sum((bit > threshold).astype(int) << weight for weight, bit in enumerate((site0, site1, site2)))
+    recording = valid > threshold
+    figure, (output, pins, zoom) = plt.subplots(3, 1, figsize=(6.4, 6.4),
+                                                gridspec_kw={"height_ratios": [1.4, 0.8, 1.2]})
+
+    # whole scan, record windows shaded
+    milliseconds = time * 1e3
+    output.plot(milliseconds, out, color="#c0392b", linewidth=0.7)
+    for axis in (output, pins):
+        axis.fill_between(milliseconds, 0, 1, where=recording, transform=axis.get_xaxis_transform(),
+                          color="#dddddd", zorder=0, label="valid high")
+    output.set_ylabel("out (V)")
+    output.set_title("Scan of eight sites by apus_ctrl, tt, core extracted")
+    pins.step(milliseconds, site, where="post", color="#1f4e9c", label="site")
+    pins.set_yticks(range(8))
+    pins.set_ylabel("site")
+    pins.set_xlabel("time (ms)")
+    pins.legend(fontsize=8, loc="upper left")
+
+    # the visit after the rail-driven one, from its break
+    rises = np.nonzero(np.diff(recording.astype(int)) == 1)[0]
+    settles = np.nonzero(np.diff((settle > threshold).astype(int)) == 1)[0]
+    if rises.size < 2 or settles.size < 1:
+        fail(f"{path}: fewer than two record windows")
+    start = time[settles[settles > rises[0]][0]]
+    near = (time >= start) & (time <= start + 800e-6)
+    zoom.plot((time[near] - start) * 1e6, (out[near] - vcm[near]) * 1e3, color="#c0392b", linewidth=0.8)
+    zoom.axvline((time[rises[1]] - start) * 1e6, color="black", linewidth=0.8, label="valid rises")
+    zoom.set_ylim(-40, 40)
+    zoom.set_xlabel("time after the break of site 1 (us)")
+    zoom.set_ylabel("out - vcm (mV)")
+    zoom.legend(fontsize=8, loc="lower right")
+    for axis in (output, pins, zoom):
+        axis.grid(True, alpha=0.3)
+    save(figure, os.path.join(folder, "scan.png"))
+
+
 def main():
     if len(sys.argv) != 3:
         fail("usage: python3 -m doc.plots SIGNOFF_BUILD_FOLDER OUTPUT_FOLDER")
@@ -210,6 +251,7 @@ def main():
         change(root, folder)
         recovery(root, folder)
         regain(root, folder)
+        scan(root, folder)
     except measure.MeasureError as error:
         fail(str(error))
 

@@ -3,47 +3,67 @@
 `timescale 1ns / 1ps
 
 module apus_ctrl #(
+    parameter int SITES = 8,
     parameter int HOLD = 1200,
     parameter int SETTLE = 100,
-    parameter int RELEASE = 20
+    parameter int RELEASE = 20,
+    parameter int WAIT = 4000,
+    parameter int RECORD = 10000,
+    localparam int ADDR = (SITES > 1) ? $clog2(SITES) : 1
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       go,
-    input  logic [2:0] addr,
-    output logic [7:0] sel,
-    output logic       settle,
-    output logic       gate_reset,
-    output logic       busy
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic             go,
+    input  logic [ADDR-1:0]  addr,
+    input  logic             scan,
+    output logic [SITES-1:0] sel,
+    output logic             settle,
+    output logic             gate_reset,
+    output logic             busy,
+    output logic             valid,
+    output logic [ADDR-1:0]  site
 );
 
-    typedef enum logic [1:0] {
-        STARTING = 2'd0,
-        IDLE     = 2'd1,
-        BREAKING = 2'd2,
-        SETTLING = 2'd3
+    typedef enum logic [2:0] {
+        STARTING  = 3'd0,
+        IDLE      = 3'd1,
+        BREAKING  = 3'd2,
+        SETTLING  = 3'd3,
+        WAITING   = 3'd4,
+        RECORDING = 3'd5
     } state_t;
 
-    // Stop elaboration unless RELEASE is from 1 to SETTLE - 1, because the gate reset must fall after the
-    // make and before settle. The check is a generate-if, not an initial block, so that synthesis sees it.
+    // Stop elaboration on parameters that the sequence cannot run with. The checks are generate-ifs, not
+    // initial blocks, so that synthesis sees them.
     if (RELEASE < 1 || RELEASE >= SETTLE) begin : release_check
         $error("RELEASE must be at least 1 and less than SETTLE");
     end
+    if (SITES < 2) begin : sites_check
+        $error("SITES must be at least 2");
+    end
+    if (HOLD < 1 || WAIT < 1 || RECORD < 1) begin : length_check
+        $error("HOLD, WAIT and RECORD must be at least 1");
+    end
 
-    localparam int LONGEST = (HOLD > SETTLE) ? HOLD : SETTLE;
+    localparam int LONGEST = (HOLD > SETTLE ? HOLD : SETTLE) > (WAIT > RECORD ? WAIT : RECORD)
+                           ? (HOLD > SETTLE ? HOLD : SETTLE) : (WAIT > RECORD ? WAIT : RECORD);
     localparam int WIDTH = $clog2(LONGEST);
+    localparam logic [ADDR-1:0] LAST = ADDR'(SITES - 1);
 
     state_t           state;
     logic [WIDTH-1:0] count;
-    logic [2:0]       site;
+    logic             scanning;
 
     assign busy = (state != IDLE);
+    assign valid = (state == RECORDING) && scan;
 
-    // start-up hold, then break, make, gate reset and settle for each accepted request
+    // start-up hold, then break, make, gate reset and settle for each accepted request or scan visit;
+    // a scan visit goes on to wait and record
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= STARTING;
             count      <= '0;
+            scanning   <= 1'b0;
             site       <= '0;
             sel        <= '0;
             settle     <= 1'b1;
@@ -53,14 +73,21 @@ module apus_ctrl #(
                 STARTING: begin
                     count <= count + 1'b1;
                     if (count == WIDTH'(HOLD - 1)) begin
-                        gate_reset <= 1'b0;
-                        state      <= IDLE;
+                        if (scan) begin
+                            site     <= '0;
+                            scanning <= 1'b1;
+                            state    <= BREAKING;
+                        end else begin
+                            gate_reset <= 1'b0;
+                            state      <= IDLE;
+                        end
                     end
                 end
 
                 IDLE: begin
-                    if (go) begin
-                        site       <= addr;
+                    if (scan || go) begin
+                        site       <= scan ? '0 : addr;
+                        scanning   <= scan;
                         sel        <= '0;
                         settle     <= 1'b1;
                         gate_reset <= 1'b1;
@@ -69,7 +96,7 @@ module apus_ctrl #(
                 end
 
                 BREAKING: begin
-                    sel   <= 8'b1 << site;
+                    sel   <= SITES'(1) << site;
                     count <= '0;
                     state <= SETTLING;
                 end
@@ -79,10 +106,53 @@ module apus_ctrl #(
                     if (count == WIDTH'(SETTLE - RELEASE - 1))
                         gate_reset <= 1'b0;
                     if (count == WIDTH'(SETTLE - 1)) begin
-                        settle <= 1'b0;
-                        state  <= IDLE;
+                        count <= '0;
+
+                        // a select change that ends with scan high runs straight into the first visit
+                        if (scanning) begin
+                            settle <= 1'b0;
+                            state  <= WAITING;
+                        end else if (scan) begin
+                            site       <= '0;
+                            scanning   <= 1'b1;
+                            sel        <= '0;
+                            gate_reset <= 1'b1;
+                            state      <= BREAKING;
+                        end else begin
+                            settle <= 1'b0;
+                            state  <= IDLE;
+                        end
                     end
                 end
+
+                WAITING: begin
+                    count <= count + 1'b1;
+                    if (count == WIDTH'(WAIT - 1)) begin
+                        count <= '0;
+                        state <= RECORDING;
+                    end
+                end
+
+                RECORDING: begin
+                    count <= count + 1'b1;
+                    if (count == WIDTH'(RECORD - 1)) begin
+                        count <= '0;
+
+                        // next site, or stop on this one once scan has fallen
+                        if (scan) begin
+                            site       <= (site == LAST) ? '0 : site + 1'b1;
+                            sel        <= '0;
+                            settle     <= 1'b1;
+                            gate_reset <= 1'b1;
+                            state      <= BREAKING;
+                        end else begin
+                            scanning <= 1'b0;
+                            state    <= IDLE;
+                        end
+                    end
+                end
+
+                default: state <= STARTING;
             endcase
         end
     end

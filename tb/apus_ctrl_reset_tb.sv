@@ -2,30 +2,41 @@
 
 `timescale 1ns / 1ps
 
-module apus_ctrl_reset_tb;
+module apus_ctrl_reset_tb #(
+    parameter int SITES = 8
+);
 
+    localparam int ADDR = (SITES > 1) ? $clog2(SITES) : 1;
     localparam int HOLD = 1200;
     localparam int SETTLE = 100;
+    localparam int WAIT = 20;
+    localparam int RECORD = 30;
+    localparam int OUTPUT_BITS = SITES + ADDR + 5;
     localparam real PERIOD = 100.0;
     localparam real DRIVE = 10.0;
     localparam int UNKNOWN_INPUT_CYCLES = 100;
 
-    logic       clk = 1'bx;
-    logic       rst_n = 1'bx;
-    logic       go = 1'bx;
-    logic [2:0] addr = 3'bxxx;
+    logic            clk = 1'bx;
+    logic            rst_n = 1'bx;
+    logic            go = 1'bx;
+    logic [ADDR-1:0] addr = 'x;
+    logic            scan = 1'bx;
 
-    logic [7:0] sel;
-    logic       settle;
-    logic       gate_reset;
-    logic       busy;
+    logic [SITES-1:0] sel;
+    logic             settle;
+    logic             gate_reset;
+    logic             busy;
+    logic             valid;
+    logic [ADDR-1:0]  site;
 
     int unknowns = 0;
+    int failures = 0;
     int checks = 0;
+    int guard;
 
-    apus_ctrl #(.HOLD(HOLD), .SETTLE(SETTLE)) dut (
-        .clk(clk), .rst_n(rst_n), .go(go), .addr(addr),
-        .sel(sel), .settle(settle), .gate_reset(gate_reset), .busy(busy)
+    apus_ctrl #(.SITES(SITES), .HOLD(HOLD), .SETTLE(SETTLE), .WAIT(WAIT), .RECORD(RECORD)) dut (
+        .clk(clk), .rst_n(rst_n), .go(go), .addr(addr), .scan(scan),
+        .sel(sel), .settle(settle), .gate_reset(gate_reset), .busy(busy), .valid(valid), .site(site)
     );
 
     // start the clock from unknown
@@ -39,8 +50,11 @@ module apus_ctrl_reset_tb;
     task automatic check_known(input string where);
         int count;
         count = 0;
-        for (int bit_index = 0; bit_index < 8; bit_index++)
+        for (int bit_index = 0; bit_index < SITES; bit_index++)
             if ($isunknown(sel[bit_index]))
+                count++;
+        for (int bit_index = 0; bit_index < ADDR; bit_index++)
+            if ($isunknown(site[bit_index]))
                 count++;
         if ($isunknown(settle))
             count++;
@@ -48,12 +62,14 @@ module apus_ctrl_reset_tb;
             count++;
         if ($isunknown(busy))
             count++;
+        if ($isunknown(valid))
+            count++;
         checks++;
         if (count > 0) begin
             if (unknowns < 40)
                 $display({"ctrl_reset_tb: %0d unknown output bits at %0t, %s: ",
-                          "sel %b settle %b gate_reset %b busy %b"},
-                         count, $time, where, sel, settle, gate_reset, busy);
+                          "sel %b settle %b gate_reset %b busy %b valid %b site %b"},
+                         count, $time, where, sel, settle, gate_reset, busy, valid, site);
             unknowns += count;
         end
     endtask
@@ -75,6 +91,7 @@ module apus_ctrl_reset_tb;
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
+        $display("ctrl_reset_tb: SITES %0d, %0d output bits", SITES, OUTPUT_BITS);
 
         // assert reset with every input unknown, the clock too
         $display("ctrl_reset_tb: reset asserted at 3 ns, every input unknown before, the clock until 10 ns");
@@ -88,15 +105,16 @@ module apus_ctrl_reset_tb;
         @(posedge clk);
         #(DRIVE);
         rst_n = 1'b1;
-        check_cycles(UNKNOWN_INPUT_CYCLES, "after release, go and addr unknown");
-        $display("ctrl_reset_tb: %0d cycles after release with go and addr unknown, %0d unknown bits",
+        check_cycles(UNKNOWN_INPUT_CYCLES, "after release, go, addr and scan unknown");
+        $display("ctrl_reset_tb: %0d cycles after release with go, addr and scan unknown, %0d unknown bits",
                  UNKNOWN_INPUT_CYCLES, unknowns);
 
         // drive the inputs and run out the start-up hold
         @(posedge clk);
         #(DRIVE);
         go = 1'b0;
-        addr = 3'd0;
+        addr = '0;
+        scan = 1'b0;
         check_cycles(HOLD, "start-up hold, inputs driven");
         $display("ctrl_reset_tb: start-up hold done, busy %b, %0d unknown bits", busy, unknowns);
 
@@ -104,13 +122,14 @@ module apus_ctrl_reset_tb;
         @(posedge clk);
         #(DRIVE);
         go = 1'b1;
-        addr = 3'd5;
+        addr = ADDR'(5);
         next_cycle();
         go = 1'b0;
         check_cycles(10, "change");
         #33;
         go = 1'bx;
-        addr = 3'bxxx;
+        addr = 'x;
+        scan = 1'bx;
         rst_n = 1'b0;
         #1;
         check_known("1 ns after reset in a change");
@@ -118,7 +137,7 @@ module apus_ctrl_reset_tb;
         @(posedge clk);
         #(DRIVE);
         rst_n = 1'b1;
-        check_cycles(UNKNOWN_INPUT_CYCLES, "after release from a change, go and addr unknown");
+        check_cycles(UNKNOWN_INPUT_CYCLES, "after release from a change, go, addr and scan unknown");
         $display("ctrl_reset_tb: reset in a change and %0d cycles after it, %0d unknown bits",
                  UNKNOWN_INPUT_CYCLES, unknowns);
 
@@ -132,7 +151,46 @@ module apus_ctrl_reset_tb;
         rst_n = 1'b1;
         check_cycles(20, "after a short reset");
 
-        $display("ctrl_reset_tb: %0d checks of 11 output bits", checks);
+        // Run out the hold with scan high, so that site 0 is visited, and reset in its record with the inputs
+        // going unknown. Scan is driven again before the next hold ends, because valid follows scan in the
+        // record by design.
+        @(posedge clk);
+        #(DRIVE);
+        go = 1'b0;
+        addr = '0;
+        scan = 1'b1;
+        guard = 0;
+        while (valid !== 1'b1 && guard < HOLD + 1 + SETTLE + WAIT + 10) begin
+            check_cycles(1, "visit of site 0");
+            guard++;
+        end
+        // a record that is never reached is a failed check, and the reset below goes ahead wherever the visit is
+        checks++;
+        if (valid !== 1'b1) begin
+            failures++;
+            $display("ctrl_reset_tb: FAIL at %0t: the record of site 0 was not reached within %0d cycles",
+                     $time, guard);
+        end
+        check_cycles(RECORD / 2, "record of site 0");
+        $display("ctrl_reset_tb: scan from the hold into the record of site 0, valid %b, %0d unknown bits",
+                 valid, unknowns);
+        #27;
+        go = 1'bx;
+        addr = 'x;
+        scan = 1'bx;
+        rst_n = 1'b0;
+        #1;
+        check_known("1 ns after reset in a record");
+        check_cycles(2, "in reset after a record, inputs unknown");
+        @(posedge clk);
+        #(DRIVE);
+        rst_n = 1'b1;
+        check_cycles(UNKNOWN_INPUT_CYCLES, "after release from a record, go, addr and scan unknown");
+        $display("ctrl_reset_tb: reset in a record and %0d cycles after it, %0d unknown bits",
+                 UNKNOWN_INPUT_CYCLES, unknowns);
+
+        $display("ctrl_reset_tb: %0d checks of %0d output bits", checks, OUTPUT_BITS);
+        $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
     end

@@ -45,3 +45,61 @@ def test_run_errors_finds_vvp_errors():
 
 def test_run_errors_passes_failed_checks_to_the_count():
     assert ctrl.run_errors(RUN + "ctrl_tb: FAIL at 120 ns: break: sel 00000001\n") == []
+
+
+# read_sites
+
+HEADER = "ctrl_tb: SITES 64, HOLD 1200, SETTLE 100, RELEASE 20, WAIT 30, RECORD 50, clock 100 ns\n"
+
+
+def test_read_sites_takes_the_header_line():
+    assert ctrl.read_sites(HEADER + RUN) == 64
+    assert ctrl.read_sites("ctrl_reset_tb: SITES 8, 16 output bits\nreset_unknowns = 0\n") == 8
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    RUN,
+    HEADER + HEADER + RUN,
+    HEADER.replace("SITES 64", "SITES x") + RUN,
+    HEADER.replace("SITES 64", "SITES -8") + RUN,
+    HEADER.replace("SITES 64", "SITES 6.4") + RUN,
+    HEADER.replace("SITES 64,", "SITES 64") + RUN,
+    HEADER.replace("ctrl_tb:", "ctrl_tb: case") + RUN,
+])
+def test_read_sites_refuses(text):
+    with pytest.raises(measure.MeasureError):
+        ctrl.read_sites(text)
+
+
+# read_defaults
+
+HEAD = """\
+module apus_ctrl #(
+    parameter int SITES = 8,
+    parameter int WAIT = 4000,
+    parameter int RECORD = 10000,
+    localparam int ADDR = (SITES > 1) ? $clog2(SITES) : 1
+) (
+"""
+
+
+def test_read_defaults_takes_the_parameter_list():
+    assert ctrl.read_defaults(HEAD, ["WAIT", "RECORD"]) == {"WAIT": 4000, "RECORD": 10000}
+    assert ctrl.read_defaults("module m #(\n    parameter int WAIT = 30\n) ();\n", ["WAIT"]) == {"WAIT": 30}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    HEAD.replace("WAIT", "WAITING"),
+    HEAD.replace("    parameter int WAIT", "    // parameter int WAIT"),
+    HEAD + "    parameter int WAIT = 5,\n",
+    HEAD.replace("= 4000", "= 4_000"),
+    HEAD.replace("= 4000", "= 'd4000"),
+    HEAD.replace("= 4000", "= -1"),
+    HEAD.replace("= 4000", "= SETTLE * 40"),
+    HEAD.replace("= 4000", "="),
+])
+def test_read_defaults_refuses(text):
+    with pytest.raises(measure.MeasureError):
+        ctrl.read_defaults(text, ["WAIT", "RECORD"])

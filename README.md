@@ -66,10 +66,12 @@ is given, with the range over the three corners.
 | capacitance that the gate reset switch adds to a gate | `gate_leak` | at most 20 fF | 1.29 fF (ff_hot) | 0.52 to 1.29 |
 | gate reset switch's off current over the pseudo-resistor's, at 10 mV (pending, unmet) | `gate_leak` | at most 0.1 | 1.52 (ss_cold) | 0.64 to 1.52 |
 | model minus transistor noise, 300 Hz to 5 kHz | `model` | -1 to 1 dB at tt | -0.006 dB (tt) | |
+| scan of eight sites, each visit's own tone from its electrode source to out, farthest from 40 dB | `scan` | 38 to 42 dB | 40.48 dB (ff_hot) | 40.21 to 40.48 |
+| scan, largest other site's tone in any record window, against that window's own | `scan` | at most -60 dB | -84.18 dB (ff_hot) | -87.85 to -84.18 |
 | controller testbench, failed checks | `ctrl` | 0 | 0 | |
 | controller outputs unknown after reset | `ctrl` | 0 | 0 | |
 | controller routing violations | `flow` | 0 | 0 | |
-| controller setup slack, worse of slow and fast, 5 % derate | `flow` | at least 0 ns | 76.9 ns (slow) | |
+| controller setup slack, worse of slow and fast, 5 % derate | `flow` | at least 0 ns | 57.6 ns (slow) | |
 | controller hold slack, worse of slow and fast, 5 % derate | `flow` | at least 0 ns | 0.239 ns (fast) | |
 
 The core alone is judged by `signoff run signoff/core.toml`: zero DRC errors in KLayout's and Magic's decks,
@@ -113,7 +115,7 @@ and `signoff run signoff/core.toml` must see LVS fail with it.
 ## Using it
 
 `make test` is what CI runs: the project's own tests, the drawn core (`make layout`), the controller images
-for the channel and regain runs (`make controllers`), then `signoff run` whole on every configuration in `signoff/`, then the list of open
+for the channel, regain and scan runs (`make controllers`), then `signoff run` whole on every configuration in `signoff/`, then the list of open
 items in `signoff/pending`. `make sim` runs the main job, the `channel` bench at tt, and prints its figures.
 `signoff sim signoff/apus_mux.toml BENCH --corner CORNER` runs one bench at one corner while you design.
 
@@ -168,27 +170,31 @@ site follower at l=20 instead of l=2. The model's noise then rises from 4.9 to 1
 ## Select controller
 
 `apus_ctrl` (`rtl/apus_ctrl.sv`) drives the core's site selects, the sites' gate reset and the LNA's settle
-pin from a 10 MHz clock. After reset it holds every select low and settle and gate_reset high, and it ignores
-requests for 1200 cycles (120 us), which covers the bias start-up. gate_reset falls with busy at the end of
-this hold. You request a site with a one-cycle pulse on `go` and the site on `addr`. The request is taken
-only while `busy` is low. The controller then breaks for one cycle with every select low and gate_reset
-high, makes the new select, and holds settle high for SETTLE cycles counted from the make. Settle and busy
-fall together. gate_reset falls RELEASE cycles before settle, so that the LNA's settle removes the charge
-that the gate switches inject when they open. A request for the site already selected gets the same break,
-make, gate reset and settle. Until the first request is served, settle stays high, gate_reset is low and no
-site is selected. Reset is asserted asynchronously and returns the controller to its state after reset at
-any time, also in the middle of a change.
+pin from a 10 MHz clock, in one of two modes. In select mode you choose each site with a request. In scan
+mode the controller visits every site in turn (see "Scan"). After reset it holds every select low and
+settle and gate_reset high, and it ignores requests for 1200 cycles (120 us), which covers the bias
+start-up. gate_reset falls with busy at the end of this hold. You request a site with a one-cycle pulse on
+`go` and the site on `addr`. The request is taken only while `busy` is low. The controller then breaks for
+one cycle with every select low and gate_reset high, makes the new select, and holds settle high for
+SETTLE cycles counted from the make. Settle and busy fall together. gate_reset falls RELEASE cycles before
+settle, so that the LNA's settle removes the charge that the gate switches inject when they open. A request
+for the site already selected gets the same break, make, gate reset and settle. Until the first request is
+served, settle stays high, gate_reset is low and no site is selected. Reset is asserted asynchronously and
+returns the controller to its state after reset at any time, also in the middle of a change or a visit.
 
 | port | direction | function |
 |---|---|---|
 | clk | in | 10 MHz clock |
 | rst_n | in | reset, active low, asserted asynchronously |
 | go | in | request, a one-cycle pulse sampled on the rising edge |
-| addr[2:0] | in | site of the request, sampled with go |
-| sel[7:0] | out | site selects, one-hot or zero |
+| addr[2:0] | in | site of the request, sampled with go (clog2(SITES) bits) |
+| scan | in | level, scan mode while high |
+| sel[7:0] | out | site selects, one-hot or zero (SITES bits) |
 | settle | out | LNA and filter settle, high after reset and through each change |
 | gate_reset | out | switches from every site gate to VSS, high after reset and from each break to RELEASE cycles before settle falls |
 | busy | out | high while a request would be ignored |
+| valid | out | high through each record window of a scan visit, and low whenever scan is low |
+| site[2:0] | out | site of the visit or request under way, from its break on (clog2(SITES) bits) |
 
 | step | rising edge | sel | settle | gate_reset | busy |
 |---|---|---|---|---|---|
@@ -200,28 +206,98 @@ any time, also in the middle of a change.
 | gate reset released | A + 1 + SETTLE - RELEASE | site of addr | high | low | high |
 | settle ends | A + 1 + SETTLE | site of addr | low | low | low |
 
-HOLD is 1200, SETTLE is 100 (10 us) and RELEASE is 20 (2 us), all parameters. SETTLE was 60 until the
-gate reset came, and grew so that the reset outlasts the site output's settling after a make (see
-"Gate reset"). RELEASE must be at least 1 and
-less than SETTLE, and elaboration stops with an error otherwise.
+| parameter | value | meaning |
+|---|---|---|
+| SITES | 8 | number of sites, at least 2 |
+| HOLD | 1200 (120 us) | start-up hold after reset |
+| SETTLE | 100 (10 us) | settle after the make |
+| RELEASE | 20 (2 us) | gate_reset falls this many cycles before settle |
+| WAIT | 4000 (400 us) | wait after settle before a scan visit's record window |
+| RECORD | 10000 (1 ms) | a scan visit's record window |
 
-The `ctrl` bench (`benches/ctrl.py`) runs two testbenches in Icarus. `tb/apus_ctrl_tb.sv` compares the RTL
-every cycle with a reference model written from the rules above (`tb/apus_ctrl_ref.sv`), checks the rules
-directly, and runs directed cases and a fixed-seed random sequence. The directed cases are go during the
+SETTLE was 60 until the gate reset came, and grew so that the reset outlasts the site output's settling
+after a make (see "Gate reset"). Elaboration stops with an error unless RELEASE is from 1 to SETTLE - 1,
+SITES is at least 2, and HOLD, WAIT and RECORD are at least 1.
+
+The `ctrl` bench (`benches/ctrl.py`) runs two testbenches in Icarus, each at SITES = 8 and SITES = 64, and
+adds up their counts. `tb/apus_ctrl_tb.sv` compares the RTL every cycle with a reference model written from
+the rules above and in "Scan" (`tb/apus_ctrl_ref.sv`), checks the rules directly, and runs directed cases
+and fixed-seed random sequences. Most cases use a WAIT of 30 and a RECORD of 50 cycles, and one scan runs
+at the RTL's own defaults, which the bench reads from the RTL. The select-mode cases are go during the
 start-up hold, go during a change (also on the edge where gate_reset falls), back-to-back requests, the same
 site twice, and reset in the middle of a change, both while gate_reset is high and after it has fallen.
-Back-to-back requests, the same site twice and the first request after the resets are followed through the
-break, the last cycle with gate_reset high, the first with it low and the end of settle. The testbench
-prints `failures`. `tb/apus_ctrl_reset_tb.sv` starts with every input unknown and prints `reset_unknowns`,
-the output bits (11 in all) that are unknown after reset. A planted fault,
-`tests/faults/settle_from_break.patch`, counts settle and the gate reset from the break, and `signoff run`
-must see `ctrl_bench` fail with it.
+The scan cases are scan during the start-up hold, scan rising during a select change, scan falling in a
+visit's wait and in its record, go while scanning, scan and go in one cycle, reset in a visit, the wrap
+from the last site to 0, and a random sequence that toggles scan. The testbench prints `failures`.
+`tb/apus_ctrl_reset_tb.sv` starts with every input unknown and prints `reset_unknowns`, the output bits (16
+at SITES = 8, 75 at SITES = 64) that are unknown after reset. Two planted faults must make `signoff run` see
+`ctrl_bench` fail: `tests/faults/settle_from_break.patch` counts settle and the gate reset from the break,
+and `tests/faults/record_one_long.patch` ends each record window one cycle late.
 
-In the `channel` and `regain` benches the controller itself drives the pins. `benches/channel_ctrl.sv` wraps
-it with the clock and two requests, and ngspice runs it in Icarus through `d_cosim`. Its outputs reach the
-pins through bridges with 1 ns edges and the rig's 1 kOhm. `make controllers` compiles the wrapper twice
-before signoff runs: `build/ctrl/channel_ctrl.vvp` requests site 4 after the start-up hold and site 5 at
-1 ms, and `build/ctrl/regain_ctrl.vvp` requests site 3 after the hold and site 3 again at 500 us.
+In the `channel`, `regain` and `scan` benches the controller itself drives the pins, and ngspice runs it in
+Icarus through `d_cosim`. Its outputs reach the pins through bridges with 1 ns edges and the rig's 1 kOhm.
+`make controllers` compiles three images before signoff runs. `benches/channel_ctrl.sv` wraps the
+controller with the clock and two requests: `build/ctrl/channel_ctrl.vvp` requests site 4 after the
+start-up hold and site 5 at 1 ms, and `build/ctrl/regain_ctrl.vvp` requests site 3 after the hold and site
+3 again at 500 us. `benches/scan_ctrl.sv` holds scan high from reset with a 2 ms record window
+(`build/ctrl/scan_ctrl.vvp`).
+
+## Scan
+
+In scan mode the controller records every site in turn through the one channel. Each visit is a select
+change followed by a wait and a record window, and `valid` is high through the record window, when the
+output carries the visited site alone. Sample `out` while `valid` is high and tag each sample with `site`.
+The mux sits ahead of the LNA's AC coupling, so each visit must settle the LNA, and a site is recorded in
+continuous time only inside its own window.
+
+| step of a visit | cycles | sel | gate_reset | settle | valid |
+|---|---|---|---|---|---|
+| break | 1 | zero | high | high | low |
+| make, gate reset | SETTLE - RELEASE (80) | the site | high | high | low |
+| settle | RELEASE (20) | the site | low | high | low |
+| wait | WAIT (4000) | the site | low | low | low |
+| record | RECORD (10000) | the site | low | low | high |
+
+busy is high through every visit. The sites are visited 0 to SITES - 1 and the scan wraps to 0. Mode changes
+take effect only at a visit's boundaries:
+
+- scan sampled high while busy is low starts the scan at site 0 with a break.
+- scan high at the end of the start-up hold starts the scan at that edge, so busy never falls.
+- scan high at the edge where a select change would end starts the scan at that edge, with settle still high.
+- go is ignored while a visit runs, and scan wins over a go in the same cycle.
+- scan falling lets the visit under way finish. valid falls with scan, and the controller then stops on that
+  site with settle low and busy low.
+
+With the default 1 ms record window a visit lasts 1.41 ms (14101 cycles), so each of the eight sites is
+recorded for 1 ms every 11.28 ms, a revisit rate of 88.6 Hz. Inside its window a site is recorded as in
+select mode, so its noise is that of select mode, and nothing aliases as long as the converter after `out`
+samples inside the window at 20 kS/s or more.
+
+WAIT covers the filter's memory of the previous visit. settle resets the LNA and the filter's input, but the
+gm-C filter's integrators start the visit where the previous one left them. After a visit whose output sat
+at a rail they slew back at their tail current, about 3 mV/us at ss_cold, before the linear decay. The
+`scan` bench measures the shortest wait after settle that keeps every other site's tone at or under -60 dB
+in a 2 ms window. It is 310 us at ss_cold, 260 us at tt and 210 us at ff_hot, and at most 290 us at the
+crossings (tt with resistors and capacitors high), so WAIT is 400 us. No switch returns the integrators to
+vcm, because vcm comes from the bias's resistor string and cannot absorb their charge within settle
+(`doc/design_notes.rst`, "Scan").
+
+![A scan of the eight sites](doc/scan.png)
+
+The `scan` bench (`benches/scan.sp`) runs the whole channel with the controller in `d_cosim`, scan high from
+reset and 2 ms record windows, for 21 ms. Every site's electrode source carries its own 100 uV tone, from 1.0
+kHz on site 0 to 4.5 kHz on site 7 in 0.5 kHz steps, so the tones are orthogonal over the window. An artefact
+in series with site 0's source steps down by 50 mV at 200 us and up by 100 mV at 1.2 ms, inside site 0's
+visit, which takes the LNA's output from VDD to VSS and `out` to its lower limit, 0.81 to 0.83 V below vcm at
+the end of the visit. The post script (`benches/scan_post.py`) finds each record window from `valid` and its
+site from the `site` pins, and fits every window for all eight tones over a quadratic baseline. It prints
+`scan_gain_db`, the visit whose own tone's gain is farthest from 40 dB, and `scan_other_db`, the largest
+other tone in any window against that window's own tone, over the seven visits after the rail-driven one.
+It stops with an error if the windows do not show sites 0 to 7 in turn or if site 0's visit ends less than
+0.5 V from vcm. It also fits each window started earlier after settle's fall, in 10 us steps, and prints
+`scan_wait_us`, the shortest wait that would have kept every window at or under -60 dB. The gain falls from
+the first measured visit to the last by 0.14 to 0.31 dB over the corners, because each site's tone is
+higher and further down the filter's skirt.
 
 ## Gate reset
 

@@ -7,7 +7,8 @@ electrodes by 40 dB over a 1 Hz to 10 kHz band, with 5 uVrms or less of noise re
 of the same design, coupled to the bath by 2.57 pF, makes the channel pseudo-differential, so a disturbance
 on the supply or the bias reaches both amplifier inputs alike and is rejected. A select controller,
 `apus_ctrl`, switches between sites with a break, a make and a settle time, and resets every site gate to
-VSS after power-up and at every make, so each record starts with the gate at its rest.
+VSS after power-up and at every make, so each record starts with the gate at its rest. In scan mode the
+controller visits the eight sites in turn and marks each site's record window with `valid`.
 
 ## Block diagram
 
@@ -19,7 +20,7 @@ VSS after power-up and at every make, so each record starts with the gate at its
        Cref 2.57 pF MIM                                               C1   +--C2 to VSS, Rpr and settle to vcm_lna
  bias: beta multiplier with start-up, feeding vb, vbt, vbo, vbf, vcm_lna and vcm
 
- apus_ctrl (10 MHz): clk, rst_n, go, addr[2:0] in; sel[7:0], settle, gate_reset, busy out
+ apus_ctrl (10 MHz): clk, rst_n, go, addr[2:0], scan in; sel[7:0], settle, gate_reset, busy, valid, site[2:0] out
 ```
 
 ## Pins
@@ -74,6 +75,9 @@ sites, LNA, low-pass filter and bias simulated from their schematics.
 | crosstalk from an unselected site | 1 kHz, worst of seven | -118.6 | -118.5 | -118.5 | dB | `xtalk` |
 | total harmonic distortion | 1 mV peak at 1 kHz | 0.044 | 0.044 | 0.063 | % | `linearity` |
 | input for 1 % distortion | 1 kHz, peak at the electrode source | 3.35 | 3.98 | 4.01 | mV | `linearity` |
+| scan, each visit's own tone, gain farthest from 40 dB | 100 uV tones of 1.5 to 4.5 kHz, 2 ms windows | 40.21 | 40.38 | 40.48 | dB | `scan` |
+| scan, largest other site's tone in a window | against the window's own tone, first visit driven to a rail | -87.85 | -87.82 | -84.18 | dB | `scan` |
+| scan, shortest wait after settle for -60 dB | after a visit that ends 0.81 to 0.83 V below vcm | 210 | 260 | 310 | us | `scan` (`scan_wait_us`, printed, not judged) |
 | LNA output offset 10 us after settle falls | site change from 4 to 5 | -3.04 | -1.18 | -1.18 | mV | `channel` |
 | supply current | tt, idle, all nine sites biased | | 65.2 | | uA | `idd` |
 | bias start-up from a 10 us supply ramp | to within 5 % | 8.0 | 10.3 | 11.0 | us | `startup` |
@@ -133,6 +137,13 @@ Site 3's electrode source steps by 0.3 V at the three corners, and 200 us later 
 site 3 again (`regain`). The gate swings while the new make charges mo and the reset closes, and it is at
 rest within 5 us. The output slews back to its level in about 200 us and then carries the tones from which
 the gain and the supply rejection after the overload are fitted.
+
+![A scan of the eight sites](scan.png)
+
+A scan of the eight sites at tt with 2 ms record windows (`scan`). The grey bands are the record windows,
+where `valid` is high. Site 0's electrode source carries an artefact that takes `out` to its lower limit.
+The lowest panel shows the next visit from its break: `out` slews back to vcm and carries site 1's 10 mV,
+1.5 kHz tone when `valid` rises 410 us after the break.
 
 ![The drawn core](core_layout.png)
 
@@ -202,13 +213,53 @@ the gate relaxes only through its pseudo-resistor (see the recovery row above).
 | break | 1 cycle, 100 ns |
 | gate reset after the make | 80 cycles, 8 us |
 | settle after the make | 100 cycles, 10 us |
-| setup slack, worse of ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | 76.9 ns |
+| setup slack, worse of ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | 57.6 ns |
 | hold slack, same corners | 0.239 ns |
 | routing violations | 0 |
-| area on sky130hd | 217 cells (28 flip-flops, 77 taps), 1718 um^2, in a 100 by 100 um die |
+| area on sky130hd | 34 flip-flops, 2444 um^2 with 77 taps, 39 % of the 80 by 80 um core of a 100 by 100 um die |
 
 The slack and violation figures come from the `flow` bench (the stock OpenROAD flow on sky130hd, timed
 with extracted parasitics). The area comes from the same flow's reports.
+
+## Scan
+
+Hold `scan` high to record every site in turn. The controller starts at site 0 with a break, and each visit
+is a select change, a wait for the filter to forget the previous site, and a record window with `valid`
+high. Sample `out` while `valid` is high and tag each sample with `site`. When you drop `scan`, `valid` falls
+at once, the visit under way runs to its end, and the controller stops on that site with settle and busy
+low. `go` is ignored while a visit runs. The README's "Scan" section gives every mode change.
+
+| step of a visit | cycles at 10 MHz | time |
+|---|---|---|
+| break | 1 | 0.1 us |
+| make, gate reset high | 80 | 8 us |
+| settle, gate reset low | 20 | 2 us |
+| wait | 4000 (WAIT) | 400 us |
+| record, valid high | 10000 (RECORD) | 1 ms |
+| whole visit | 14101 | 1.41 ms |
+
+With these defaults each of the eight sites is recorded for 1 ms every 11.28 ms, a revisit rate of 88.6 Hz.
+A longer record window raises the share of time recorded (2 ms windows, as in the `scan` bench, give 2 ms
+every 19.28 ms).
+
+WAIT is set by a visit whose output sat at a rail. The filter's integrators then slew back to vcm at their
+tail current, and the next window starts clean only once they have settled. The shortest wait that keeps
+every other site's tone at or under -60 dB in a 2 ms window, after a visit that ends 0.81 to 0.83 V below
+vcm, is printed by the `scan` bench as `scan_wait_us`. WAIT is 400 us, above the largest of these figures.
+
+| corner | shortest wait | source |
+|---|---|---|
+| tt | 260 us | `scan`, `signoff sim signoff/apus_mux.toml scan` |
+| ss_cold | 310 us | same |
+| ff_hot | 210 us | same |
+| ss, 70 C, 1.62 V | 270 us | same, `--corner ss_cold --at temp=70` |
+| ff, 70 C, 1.62 V | 210 us | same, `--corner ff_hot --at vdd=1.62` |
+| tt, resistors and capacitors high | 290 us | the same deck with the kit's high files, plain ngspice |
+| tt, resistors and capacitors low | 220 us | the same deck with the kit's low files, plain ngspice |
+
+These runs simulate the core extracted from its layout and the sites, LNA, filter and bias from their
+schematics. The noise inside a record window is that of select mode, since the site is recorded in
+continuous time there.
 
 ## Two selects high
 
