@@ -353,3 +353,11 @@ rows, and the shortest wait stays under the 400 us of WAIT everywhere.
      - -0.83
      - -0.81
      - -0.84
+
+The scan was also run once from power-up at tt, ss_cold and ff_hot. Copies of the three run.sp files of
+``signoff sim signoff/apus_mux.toml scan`` ramp VDD from 0 V in 10 us and release the controller's reset at
+the end of the ramp, 8 us later than the bench. Their controller pins are high from the start, as d_cosim
+drives them, while VDD ramps. The copies ran with plain ngspice and signoff's ``.spiceinit``, and
+``python3 -m benches.scan_post`` read each record. The figures match the bench that starts from an operating
+point: gain 40.38, 40.21 and 40.48 dB (unchanged to 0.001 dB), largest other tone -87.98, -87.90 and
+-84.89 dB, and shortest wait 260, 310 and 200 us (tt, ss_cold, ff_hot).

@@ -259,7 +259,8 @@ vcm, is printed by the `scan` bench as `scan_wait_us`. WAIT is 400 us, above the
 
 These runs simulate the core extracted from its layout and the sites, LNA, filter and bias from their
 schematics. The noise inside a record window is that of select mode, since the site is recorded in
-continuous time there.
+continuous time there. Started from a 10 us supply ramp instead of an operating point, the scan gives the
+same figures (`doc/crossings.rst`, "Scan").
 
 ## Two selects high
 
