@@ -139,7 +139,7 @@ every failure is on the pending list, and `SIGNOFF FAIL` means that something fa
 |---|---|
 | `cells/` | one SPICE file a cell: `site`, `core`, `lna`, `lpf`, `bias`, and the top `apus_mux`, which only connects them |
 | `layout/` | the Magic script that draws the core, and the script that makes its picture |
-| `benches/` | ngspice decks, the electrode model, the controller's wrapper for the channel and regain runs, and the scripts that turn records into figures |
+| `benches/` | ngspice decks, the electrode model, the controller's wrappers for the channel, regain and scan runs, and the scripts that turn records into figures |
 | `measure.py` | the measurements shared by the benches' scripts, the model, the datasheet's curves and the tests |
 | `model/` | the Python model of the channel's noise and overload recovery, with its block decks in `model/decks/` |
 | `rtl/` | the select controller `apus_ctrl` |
