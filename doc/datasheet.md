@@ -262,6 +262,14 @@ schematics. The noise inside a record window is that of select mode, since the s
 continuous time there. Started from a 10 us supply ramp instead of an operating point, the scan gives the
 same figures (`doc/crossings.rst`, "Scan").
 
+Over 300 fixed-seed mismatch samples at ss_cold and at ff_hot (the `scan` bench under
+`signoff sim ... --samples 300`, run once outside CI), the gain farthest from 40 dB reads 39.59 to 40.50 dB and
+the largest other tone -94.6 to -65.5 dB, both within their rows in every sample. The worst sample (ss_cold,
+sample 265) holds two terms near -66 dB. One is the residual of the rail-driven visit in site 1's window,
+and that sample needs 360 us of wait (280 to 360 us at ss_cold, 180 to 230 us at ff_hot). The other is the
+second harmonic of site 2's own 2 kHz tone, which falls on site 6's 4 kHz tone and so counts as another
+site's tone. With mismatch that harmonic reads -79 dB in the median sample at ss_cold and -65.5 dB at worst.
+
 ## Two selects high
 
 Keep the selects one-hot. With two sites selected at once (sites 3 and 4), their followers are shorted through
