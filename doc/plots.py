@@ -9,6 +9,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 import measure  # noqa: E402
+from benches import scan_post  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f4e9c", "ss_cold": "#2a9d8f", "ff_hot": "#c0392b"}
@@ -197,10 +198,13 @@ def regain(root, folder):
 
 def scan(root, folder):
     path = run(root, "scan", "tt", "scan.dat")
-    time, (out, valid, site0, site1, site2, settle, vcm, vdd) = measure.read_columns(path, 8)
-    threshold = np.median(vdd) / 2
-    site = sum((bit > threshold).astype(int) << weight for weight, bit in enumerate((site0, site1, site2)))
-    recording = valid > threshold
+    time, traces = measure.read_columns(path, len(scan_post.COLUMNS))
+    record = dict(zip(scan_post.COLUMNS, traces))
+    out, vcm = record["out"], record["vcm"]
+    threshold = np.median(record["vdd"]) / 2
+    bits = (record["site0"], record["site1"], record["site2"])
+    site = sum((bit > threshold).astype(int) << weight for weight, bit in enumerate(bits))
+    recording = record["valid"] > threshold
     figure, (output, pins, zoom) = plt.subplots(3, 1, figsize=(6.4, 6.4),
                                                 gridspec_kw={"height_ratios": [1.4, 0.8, 1.2]})
 
@@ -219,14 +223,18 @@ def scan(root, folder):
     pins.legend(fontsize=8, loc="upper left")
 
     # the visit after the rail-driven one, from its break
-    rises = np.nonzero(np.diff(recording.astype(int)) == 1)[0]
-    settles = np.nonzero(np.diff((settle > threshold).astype(int)) == 1)[0]
-    if rises.size < 2 or settles.size < 1:
+    visits = scan_post.windows(time, record["valid"], threshold)
+    if len(visits) < 2:
         fail(f"{path}: fewer than two record windows")
-    start = time[settles[settles > rises[0]][0]]
+    # the break falls on the edge where valid falls, so allow for the two edges' interpolation
+    breaks = [moment for moment, sense in scan_post.crossings(time, record["settle"], threshold)
+              if sense == 1 and moment > visits[0][1] - 1e-6]
+    if not breaks:
+        fail(f"{path}: no break after the first record window")
+    start = breaks[0]
     near = (time >= start) & (time <= start + 800e-6)
     zoom.plot((time[near] - start) * 1e6, (out[near] - vcm[near]) * 1e3, color="#c0392b", linewidth=0.8)
-    zoom.axvline((time[rises[1]] - start) * 1e6, color="black", linewidth=0.8, label="valid rises")
+    zoom.axvline((visits[1][0] - start) * 1e6, color="black", linewidth=0.8, label="valid rises")
     zoom.set_ylim(-40, 40)
     zoom.set_xlabel("time after the break of site 1 (us)")
     zoom.set_ylabel("out - vcm (mV)")
