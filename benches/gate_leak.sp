@@ -10,10 +10,10 @@ xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias
 
 * site with the switch's source and body on their own return, and a twin without the switch
 vgate g 0 dc 10m ac 1
-xprobed g o vb VSS VDD VSS switch_return site_probed
+xprobed g o vb VDD VSS VDD VSS switch_return site_probed
 vreturn switch_return 0 0
 vtwin gtwin 0 dc 10m ac 1
-xbare gtwin otwin vb VSS VDD VSS site_bare
+xbare gtwin otwin vb VDD VSS VDD VSS site_bare
 
 * the next stage: the on gate leads into C1, six 30 x 30 MIM, whose far side is a virtual ground
 cwire o VSS 25f

@@ -5,15 +5,15 @@ apus-mux loop: LNA loop opened at the inverting input by a Tian probe, settle lo
 
 * The channel of apus_mux, wired here so that the probe can sit between the lna's gn and the pair's gate.
 .subckt apus_mux_probed e0 e1 e2 e3 e4 e5 e6 e7 bath sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 settle gate_reset out vcm gn_pair gn_lna VDD VSS
-xs0 e0 o0 vb gate_reset VDD VSS site
-xs1 e1 o1 vb gate_reset VDD VSS site
-xs2 e2 o2 vb gate_reset VDD VSS site
-xs3 e3 o3 vb gate_reset VDD VSS site
-xs4 e4 o4 vb gate_reset VDD VSS site
-xs5 e5 o5 vb gate_reset VDD VSS site
-xs6 e6 o6 vb gate_reset VDD VSS site
-xs7 e7 o7 vb gate_reset VDD VSS site
-xsr gref oref vb gate_reset VDD VSS site
+xs0 e0 o0 vb VDD gate_reset VDD VSS site
+xs1 e1 o1 vb VDD gate_reset VDD VSS site
+xs2 e2 o2 vb VDD gate_reset VDD VSS site
+xs3 e3 o3 vb VDD gate_reset VDD VSS site
+xs4 e4 o4 vb VDD gate_reset VDD VSS site
+xs5 e5 o5 vb VDD gate_reset VDD VSS site
+xs6 e6 o6 vb VDD gate_reset VDD VSS site
+xs7 e7 o7 vb VDD gate_reset VDD VSS site
+xsr gref oref vb VDD gate_reset VDD VSS site
 xcref1 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
 xcref2 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
 xcore o0 o1 o2 o3 o4 o5 o6 o7 oref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mo mr gp gn_pair d1 d2 ts VDD VSS core

@@ -154,7 +154,9 @@ def vectors_of(path, elements):
 
 def site_stage(bench):
     site = bench.cells["site"]
-    follower, source, reset = site.element("xf"), site.element("xs"), site.element("xreset")
+    follower, reset = site.element("xf"), site.element("xreset")
+    sources = blocks.matching(site, r"xs\d+")
+    enable = site.element("xen")
     pseudo = blocks.matching(site, r"xr\d+")
     references = blocks.capacitors_between(bench.top, "gref", "bath")
     if not references:
@@ -164,7 +166,7 @@ def site_stage(bench):
     paths = {"selected": "xactive", "reference": "xreference"}
     quantities = []
     for label, path in paths.items():
-        for role, element in (("follower", follower), ("source", source)):
+        for role, element in [("follower", follower)] + [(source.name, source) for source in sources]:
             for parameter in MOS_PARAMETERS:
                 quantities.append((f"{label}_{role}_{parameter}",
                                    blocks.mos_parameter(f"{path}.{element.name}", element, parameter)))
@@ -204,7 +206,8 @@ def site_stage(bench):
             return values[f"{label}_{role}_{name}"]
 
         gm = parameter("follower", "gm")
-        conductance = parameter("follower", "gds") + parameter("source", "gds")
+        # The enable switch cascodes the switched part, so summing the parts' gds overstates the source's.
+        conductance = parameter("follower", "gds") + sum(parameter(source.name, "gds") for source in sources)
         bootstrapped = (-parameter("follower", "cgs") - parameter("follower", "cgb")
                         + parameter("follower", "cgso") + parameter("follower", "cgbo"))
 
@@ -220,7 +223,7 @@ def site_stage(bench):
         sites[label] = noise.Site(
             gm=gm, conductance=conductance, bootstrapped=bootstrapped, grounded=grounded, leak=leak,
             follower=density(paths[label], [follower], out),
-            source=density(paths[label], [source], out),
+            source=density(paths[label], sources + [enable], out),
             pseudo=density(paths[label], pseudo, gate),
             reset=density(paths[label], [reset], gate))
         print(f"model: {label} site: gm {gm * 1e6:.2f} uS, g_out {conductance * 1e9:.1f} nS, "

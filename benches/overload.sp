@@ -9,7 +9,7 @@ xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias
 vsource source 0 dc 0 ac 0 pwl(0 0 10m 0 10.001m 0.3)
 xelectrode source plate electrode noisy=0
 vprobe plate gate dc 0
-xsite gate out vb VSS VDD VSS site
+xsite gate out vb VDD VSS VDD VSS site
 
 * the next stage: the on gate leads into C1, six 30 x 30 MIM, whose far side is a virtual ground
 cwire out VSS 25f
@@ -22,7 +22,7 @@ xc1f out VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * a second site, alike, whose gate is swept for its I-V
 vsweep swept 0 dc 0
-xswept swept sweptout vb VSS VDD VSS site
+xswept swept sweptout vb VDD VSS VDD VSS site
 cwire2 sweptout VSS 25f
 
 * the gate's voltage must be resolved to well under the 1 mV tolerance near the end

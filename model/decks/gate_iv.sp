@@ -8,7 +8,7 @@ xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias
 
 * gate held by a swept source, output loaded as in the site deck
 vgate gsel 0 dc 0
-xactive gsel osel vb VSS VDD VSS site
+xactive gsel osel vb VDD VSS VDD VSS site
 {{active_load}}
 
 .control

@@ -10,13 +10,13 @@ xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias
 * selected site on its electrode
 vsource source 0 dc 0 ac 0
 xelectrode source gsel electrode noisy=0
-xactive gsel osel vb VSS VDD VSS site
+xactive gsel osel vb VDD VSS VDD VSS site
 {{active_load}}
 
 * reference site on its capacitor to the bath, which returns through 1 kOhm
 rbath bath 0 1k noisy=0
 {{reference_capacitors}}
-xreference gref oref vb VSS VDD VSS site
+xreference gref oref vb VDD VSS VDD VSS site
 {{reference_load}}
 
 * injection points for the transimpedances

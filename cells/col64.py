@@ -1,0 +1,176 @@
+"""64-site column netlists"""
+
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SITES = 64
+
+# Supplies lead the port lists. ngspice 45 turns a node named like a .param (vdd) into a parameter once it
+# stands 99 or more nodes into a subcircuit line, which leaves the cell unpowered without an error.
+
+# wire estimate: a 40 um site pitch and 0.1 fF/um for a routed line with its fringe
+PITCH_UM = 40
+WIRE_FF_PER_UM = 0.1
+COLUMN_FF = round(SITES * PITCH_UM * WIRE_FF_PER_UM)
+
+
+
+def generated(source=""):
+    return f"* Written by cells/col64.py{source}; edit the script, not this file."
+
+SLICE = re.compile(r"^x[ijtd]0[np] ")
+REFERENCE = re.compile(r"^x[ijtd]r[np] ")
+PAIR = re.compile(r"^x[ab]\d ")
+
+
+def core_lines():
+    with open(os.path.join(ROOT, "cells", "core.spice")) as handle:
+        return [line.rstrip("\n") for line in handle]
+
+
+def pick(lines, pattern):
+    found = [line for line in lines if pattern.match(line)]
+    if not found:
+        raise SystemExit(f"col64: cells/core.spice has no line like {pattern.pattern}")
+    return found
+
+
+def slice_lines(template, site):
+    """The core's slice 0 for another site: its devices and nets renumbered."""
+    renamed = []
+    for line in template:
+        tokens = line.split()
+        tokens[0] = tokens[0][:2] + str(site) + tokens[0][3:]
+        tokens[1:5] = [re.sub(r"^(o|sel|selb|selp)0$", rf"\g<1>{site}", token) for token in tokens[1:5]]
+        renamed.append(" ".join(tokens))
+    return renamed
+
+
+def column():
+    lines = core_lines()
+    template = pick(lines, SLICE)
+    sites = " ".join(f"o{k}" for k in range(SITES))
+    selects = " ".join(f"sel{k}" for k in range(SITES))
+    text = ["* column", generated(" from cells/core.spice"),
+            f".subckt column VDD VSS {sites} oref {selects} mo mr gp gn d1 d2 ts", "",
+            "* site gates, the core's slice repeated: select buffers, the gate, its half-size dummies"]
+    for site in range(SITES):
+        text += slice_lines(template, site) + [""]
+
+    text += ["* reference gate, always on, as in the core"] + pick(lines, REFERENCE) + [""]
+
+    # off gates on mr
+    text += [f"* {SITES - 1} off gates from oref onto mr, each an unselected slice as mo sees it, so that mo and mr",
+             "* carry the same junctions, overlaps and leakage towards VDD and VSS"]
+    for dummy in range(1, SITES):
+        text += [
+            f"xmt{dummy}p oref VDD mr oref sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58",
+            f"xmt{dummy}n oref VSS mr VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58",
+            f"xmd{dummy}p mr VSS mr mr sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 as=1.45 ad=1.45 ps=10.58 pd=10.58",
+            f"xmd{dummy}n mr VDD mr VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58"]
+    text += [""]
+
+    text += ["* LNA input pair, as in the core"] + pick(lines, PAIR) + [""]
+    text += [f"* wire loads: mo and mr run the column, {SITES} sites at {PITCH_UM} um, {WIRE_FF_PER_UM} fF/um",
+             f"cwmo mo VSS {COLUMN_FF}f", f"cwmr mr VSS {COLUMN_FF}f", ".ends"]
+    return "\n".join(text) + "\n"
+
+
+def top():
+    electrodes = " ".join(f"e{k}" for k in range(SITES))
+    selects = " ".join(f"sel{k}" for k in range(SITES))
+    enables = " ".join(f"en{k}" for k in range(SITES))
+    sites = " ".join(f"o{k}" for k in range(SITES))
+    text = ["* apus_col64", generated(),
+            f".subckt apus_col64 VDD VSS {electrodes} bath {selects} {enables} settle gate_reset out vcm", "",
+            "* recording sites"]
+    text += [f"xs{k} e{k} o{k} vb en{k} gate_reset VDD VSS site" for k in range(SITES)]
+    text += ["", "* blind reference site, always enabled, coupled to the bath by 2.57 pF",
+             "xsr gref oref vb VDD gate_reset VDD VSS site",
+             "xcref1 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2",
+             "xcref2 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2", "",
+             "* mux and input pair, LNA, low-pass, bias",
+             f"xcol VDD VSS {sites} oref {selects} mo mr gp gn d1 d2 ts column",
+             "xlna mo mr gp gn d1 d2 ts settle outl vcm_lna vbt vbo VDD VSS lna",
+             "xlpf outl out vcm settle vbf VDD VSS lpf",
+             "xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias", "",
+             "* wire loads between blocks",
+             f"* vb and gate_reset run the column; select and enable line k runs k pitches from the column's end"]
+    text += [f"cwo{k} o{k} VSS 25f" for k in range(SITES)]
+    text += ["cwor oref VSS 25f", f"cwvb vb VSS {COLUMN_FF}f", f"cwgr gate_reset VSS {COLUMN_FF}f",
+             "cwol outl VSS 20f"]
+    for k in range(SITES):
+        load = round(10 + k * PITCH_UM * WIRE_FF_PER_UM)
+        text += [f"cwsel{k} sel{k} VSS {load}f", f"cwen{k} en{k} VSS {load}f"]
+    text += [".ends"]
+    return "\n".join(text) + "\n"
+
+
+def rig():
+    text = ["* col_rig", generated(),
+            "* The column as a user connects it: an electrode model on every site, the bath through its reference",
+            "* electrode, and select, enable, settle and gate_reset pins through 1 kOhm, with the output load. The",
+            "* decks add the supply and the pin drivers. The electrolyte is noiseless unless rnoisy=1.",
+            ".param rnoisy=0 cload=1p", "vss VSS 0 0", "", "* bath and its reference electrode",
+            "rbath bath 0 1k noisy={rnoisy}", "",
+            "* electrodes, each driven by its own extracellular source; site 5's has an artefact source in series"]
+    text += [f"vs{k} s{k} {'a5' if k == 5 else 'bath'} dc 0 ac 0" for k in range(SITES)]
+    text += ["vartefact a5 bath dc 0", ""]
+    text += [f"xe{k} s{k} e{k} electrode noisy={{rnoisy}}" for k in range(SITES)]
+    text += ["", "* control pins through the controller's output impedance"]
+    text += [f"rsel{k} ds{k} sel{k} 1k" for k in range(SITES)]
+    text += [f"ren{k} den{k} en{k} 1k" for k in range(SITES)]
+    text += ["rsettle dsettle settle 1k", "rgate_reset dgate_reset gate_reset 1k", "", "* the column and its load"]
+    electrodes = " ".join(f"e{k}" for k in range(SITES))
+    selects = " ".join(f"sel{k}" for k in range(SITES))
+    enables = " ".join(f"en{k}" for k in range(SITES))
+    text += [f"xdut VDD VSS {electrodes} bath {selects} {enables} settle gate_reset out vcm apus_col64",
+             "cload out 0 {cload}"]
+    return "\n".join(text) + "\n"
+
+
+def steady():
+    text = ["* col_steady", generated(),
+            "* One site selected and enabled (parameter selected) on a steady supply, every other site disabled,",
+            "* settle low unless settle_on=1 and gate_reset low.",
+            ".param selected=3 settle_on=0", "vdd VDD 0 dc {vdd} ac 0"]
+    text += [f"vds{k} ds{k} 0 {{(selected == {k}) ? vdd : 0}}" for k in range(SITES)]
+    text += [f"vden{k} den{k} 0 {{(selected == {k}) ? vdd : 0}}" for k in range(SITES)]
+    text += ["vdsettle dsettle 0 {settle_on * vdd}", "vdgate_reset dgate_reset 0 0"]
+    return "\n".join(text) + "\n"
+
+
+OUTPUTS = {
+    "cells/column.spice": column,
+    "cells/apus_col64.spice": top,
+    "benches/col_rig.spice": rig,
+    "benches/col_steady.spice": steady,
+}
+
+
+def main(arguments):
+    check = arguments == ["--check"]
+    if arguments and not check:
+        raise SystemExit("usage: python3 cells/col64.py [--check]")
+    stale = []
+    for path, writer in OUTPUTS.items():
+        text = writer()
+        full = os.path.join(ROOT, path)
+        if check:
+            with open(full) as handle:
+                if handle.read() != text:
+                    stale.append(path)
+            continue
+        with open(full, "w") as handle:
+            handle.write(text)
+        print(f"col64: wrote {path}")
+    if stale:
+        raise SystemExit(f"col64: out of date, run python3 cells/col64.py: {', '.join(stale)}")
+    if check:
+        print(f"col64: {len(OUTPUTS)} netlists match the script")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
