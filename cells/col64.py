@@ -142,11 +142,22 @@ def steady():
     return "\n".join(text) + "\n"
 
 
+def startup_pins():
+    text = ["* col_startup_pins", generated(),
+            "* Pins for the start-up run: site 3 selected and enabled, its pins and settle rising with the supply",
+            "* ramp, every other pin low. The deck drives gate_reset."]
+    text += [f"vds{k} ds{k} {'VDD' if k == 3 else 0} 0" for k in range(SITES)]
+    text += [f"vden{k} den{k} {'VDD' if k == 3 else 0} 0" for k in range(SITES)]
+    text += ["vdsettle dsettle VDD 0"]
+    return "\n".join(text) + "\n"
+
+
 OUTPUTS = {
     "cells/column.spice": column,
     "cells/apus_col64.spice": top,
     "benches/col_rig.spice": rig,
     "benches/col_steady.spice": steady,
+    "benches/col_startup_pins.spice": startup_pins,
 }
 
 

@@ -1,0 +1,17 @@
+apus_col64 idd: supply current, idle with one site selected, from a transient
+.include benches/electrode.spice
+.include cells/apus_col64.spice
+.include benches/col_rig.spice
+.include benches/col_steady.spice
+
+.control
+* check the operating point
+op
+.include benches/col_check.spice
+
+tran 1u 300u
+meas tran idd_avg avg i(vdd) from=200u to=300u
+let idd_ua = -idd_avg * 1e6
+print idd_ua
+.endc
+.end
