@@ -33,7 +33,8 @@ module channel_ctrl #(
         .gate_reset (gate_reset),
         .busy       (busy),
         .valid      (),
-        .site       ()
+        .site       (),
+        .en         ()
     );
 
     // drive the pins, settle and gate_reset inverted

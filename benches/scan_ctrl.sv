@@ -32,7 +32,8 @@ module scan_ctrl #(
         .gate_reset (gate_reset),
         .busy       (busy),
         .valid      (valid),
-        .site       (site)
+        .site       (site),
+        .en         ()
     );
 
     // drive the pins, settle and gate_reset inverted as in the channel run

@@ -21,7 +21,8 @@ module apus_ctrl #(
     output logic             gate_reset,
     output logic             busy,
     output logic             valid,
-    output logic [ADDR-1:0]  site
+    output logic [ADDR-1:0]  site,
+    output logic [SITES-1:0] en
 );
 
     typedef enum logic [2:0] {
@@ -49,6 +50,7 @@ module apus_ctrl #(
                            ? (HOLD > SETTLE ? HOLD : SETTLE) : (WAIT > RECORD ? WAIT : RECORD);
     localparam int WIDTH = $clog2(LONGEST);
     localparam logic [ADDR-1:0] LAST = ADDR'(SITES - 1);
+    localparam logic [SITES-1:0] FIRST_PAIR = SITES'(3);
 
     state_t           state;
     logic [WIDTH-1:0] count;
@@ -68,6 +70,7 @@ module apus_ctrl #(
             sel        <= '0;
             settle     <= 1'b1;
             gate_reset <= 1'b1;
+            en         <= '0;
         end else begin
             case (state)
                 STARTING: begin
@@ -76,6 +79,7 @@ module apus_ctrl #(
                         if (scan) begin
                             site     <= '0;
                             scanning <= 1'b1;
+                            en       <= FIRST_PAIR;
                             state    <= BREAKING;
                         end else begin
                             gate_reset <= 1'b0;
@@ -88,6 +92,7 @@ module apus_ctrl #(
                     if (scan || go) begin
                         site       <= scan ? '0 : addr;
                         scanning   <= scan;
+                        en         <= scan ? FIRST_PAIR : SITES'(1) << addr;
                         sel        <= '0;
                         settle     <= 1'b1;
                         gate_reset <= 1'b1;
@@ -115,6 +120,7 @@ module apus_ctrl #(
                         end else if (scan) begin
                             site       <= '0;
                             scanning   <= 1'b1;
+                            en         <= FIRST_PAIR;
                             sel        <= '0;
                             gate_reset <= 1'b1;
                             state      <= BREAKING;
@@ -140,13 +146,17 @@ module apus_ctrl #(
 
                         // next site, or stop on this one once scan has fallen
                         if (scan) begin
+                            // Rotate the enabled pair instead of decoding it again, because here it always
+                            // holds this site and the next.
                             site       <= (site == LAST) ? '0 : site + 1'b1;
+                            en         <= {en[SITES-2:0], en[SITES-1]};
                             sel        <= '0;
                             settle     <= 1'b1;
                             gate_reset <= 1'b1;
                             state      <= BREAKING;
                         end else begin
                             scanning <= 1'b0;
+                            en       <= sel;
                             state    <= IDLE;
                         end
                     end
