@@ -21,7 +21,8 @@ module apus_ctrl_ref #(
     output logic             gate_reset,
     output logic             busy,
     output logic             valid,
-    output logic [ADDR-1:0]  site
+    output logic [ADDR-1:0]  site,
+    output logic [SITES-1:0] en
 );
 
     // Time is kept as the number of rising edges since reset was released. A select change or a scan visit
@@ -77,6 +78,7 @@ module apus_ctrl_ref #(
         if (break_edge < 0) begin
             busy       = (edge_count < HOLD);
             sel        = '0;
+            en         = '0;
             settle     = 1'b1;
             gate_reset = (edge_count < HOLD);
             valid      = 1'b0;
@@ -85,6 +87,12 @@ module apus_ctrl_ref #(
             sel        = (edge_count > break_edge) ? SITES'(1) << site : '0;
             settle     = (edge_count < break_edge + 1 + SETTLE);
             gate_reset = (edge_count < break_edge + 1 + SETTLE - RELEASE);
+
+            // a visit enables its site and the next from its break to its last edge
+            if (visit && busy)
+                en = (SITES'(1) << site) | (SITES'(1) << next_site(site));
+            else
+                en = SITES'(1) << site;
 
             // the record window is open for RECORD cycles and gated by scan as it stands
             valid = visit && edge_count >= break_edge + 1 + SETTLE + WAIT

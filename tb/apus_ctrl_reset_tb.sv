@@ -11,7 +11,7 @@ module apus_ctrl_reset_tb #(
     localparam int SETTLE = 100;
     localparam int WAIT = 20;
     localparam int RECORD = 30;
-    localparam int OUTPUT_BITS = SITES + ADDR + 5;
+    localparam int OUTPUT_BITS = 2 * SITES + ADDR + 4;
     localparam real PERIOD = 100.0;
     localparam real DRIVE = 10.0;
     localparam int UNKNOWN_INPUT_CYCLES = 100;
@@ -28,6 +28,7 @@ module apus_ctrl_reset_tb #(
     logic             busy;
     logic             valid;
     logic [ADDR-1:0]  site;
+    logic [SITES-1:0] en;
 
     int unknowns = 0;
     int failures = 0;
@@ -36,7 +37,7 @@ module apus_ctrl_reset_tb #(
 
     apus_ctrl #(.SITES(SITES), .HOLD(HOLD), .SETTLE(SETTLE), .WAIT(WAIT), .RECORD(RECORD)) dut (
         .clk(clk), .rst_n(rst_n), .go(go), .addr(addr), .scan(scan),
-        .sel(sel), .settle(settle), .gate_reset(gate_reset), .busy(busy), .valid(valid), .site(site)
+        .sel(sel), .settle(settle), .gate_reset(gate_reset), .busy(busy), .valid(valid), .site(site), .en(en)
     );
 
     // start the clock from unknown
@@ -53,6 +54,9 @@ module apus_ctrl_reset_tb #(
         for (int bit_index = 0; bit_index < SITES; bit_index++)
             if ($isunknown(sel[bit_index]))
                 count++;
+        for (int bit_index = 0; bit_index < SITES; bit_index++)
+            if ($isunknown(en[bit_index]))
+                count++;
         for (int bit_index = 0; bit_index < ADDR; bit_index++)
             if ($isunknown(site[bit_index]))
                 count++;
@@ -68,8 +72,8 @@ module apus_ctrl_reset_tb #(
         if (count > 0) begin
             if (unknowns < 40)
                 $display({"ctrl_reset_tb: %0d unknown output bits at %0t, %s: ",
-                          "sel %b settle %b gate_reset %b busy %b valid %b site %b"},
-                         count, $time, where, sel, settle, gate_reset, busy, valid, site);
+                          "sel %b settle %b gate_reset %b busy %b valid %b site %b en %b"},
+                         count, $time, where, sel, settle, gate_reset, busy, valid, site, en);
             unknowns += count;
         end
     endtask

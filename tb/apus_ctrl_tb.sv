@@ -34,6 +34,7 @@ module apus_ctrl_tb #(
     logic             busy, busy_ref, product_busy, product_busy_ref;
     logic             valid, valid_ref, product_valid, product_valid_ref;
     logic [ADDR-1:0]  site, site_ref, product_site, product_site_ref;
+    logic [SITES-1:0] en, en_ref, product_en, product_en_ref;
 
     int failures = 0;
     int checks = 0;
@@ -48,13 +49,14 @@ module apus_ctrl_tb #(
     int scan_won = 0;
     int recorded = 0;
     int record_gaps = 0;
+    int pairs_seen = 0;
 
     // short wait and record
     apus_ctrl #(
         .SITES(SITES), .HOLD(HOLD), .SETTLE(SETTLE), .RELEASE(RELEASE), .WAIT(WAIT), .RECORD(RECORD)
     ) dut (
         .clk(clk), .rst_n(rst_n), .go(go), .addr(addr), .scan(scan),
-        .sel(sel), .settle(settle), .gate_reset(gate_reset), .busy(busy), .valid(valid), .site(site)
+        .sel(sel), .settle(settle), .gate_reset(gate_reset), .busy(busy), .valid(valid), .site(site), .en(en)
     );
 
     apus_ctrl_ref #(
@@ -62,7 +64,7 @@ module apus_ctrl_tb #(
     ) model (
         .clk(clk), .rst_n(rst_n), .go(go), .addr(addr), .scan(scan),
         .sel(sel_ref), .settle(settle_ref), .gate_reset(gate_reset_ref), .busy(busy_ref),
-        .valid(valid_ref), .site(site_ref)
+        .valid(valid_ref), .site(site_ref), .en(en_ref)
     );
 
     // The product pair keeps the RTL's own defaults, so only SITES is passed to it, and its model is given
@@ -71,7 +73,7 @@ module apus_ctrl_tb #(
     apus_ctrl #(.SITES(SITES)) product (
         .clk(clk), .rst_n(rst_n), .go(go), .addr(addr), .scan(product_scan),
         .sel(product_sel), .settle(product_settle), .gate_reset(product_gate_reset), .busy(product_busy),
-        .valid(product_valid), .site(product_site)
+        .valid(product_valid), .site(product_site), .en(product_en)
     );
 
     apus_ctrl_ref #(
@@ -80,13 +82,18 @@ module apus_ctrl_tb #(
     ) product_model (
         .clk(clk), .rst_n(rst_n), .go(go), .addr(addr), .scan(product_scan),
         .sel(product_sel_ref), .settle(product_settle_ref), .gate_reset(product_gate_reset_ref),
-        .busy(product_busy_ref), .valid(product_valid_ref), .site(product_site_ref)
+        .busy(product_busy_ref), .valid(product_valid_ref), .site(product_site_ref), .en(product_en_ref)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
     function automatic logic [SITES-1:0] one_hot(input int index);
         return SITES'(1) << index;
+    endfunction
+
+    // a scan visit's site and the next one, which wraps to site 0
+    function automatic logic [SITES-1:0] pair(input int index);
+        return one_hot(index) | one_hot((index + 1) % SITES);
     endfunction
 
     function automatic string shown(input logic [SITES-1:0] sel_value, input logic settle_value,
@@ -126,12 +133,23 @@ module apus_ctrl_tb #(
                            shown(want_sel, want_settle, want_gate_reset, want_busy, want_valid, ADDR'(want_site))));
     endtask
 
+    task automatic expect_enables(input string where, input logic [SITES-1:0] want, input bit on_product = 0);
+        logic [SITES-1:0] seen;
+        seen = on_product ? product_en : en;
+        checks++;
+        if (seen !== want)
+            fail($sformatf("%s%s: en %b, expected %b", on_product ? "product, " : "", where, seen, want));
+    endtask
+
     task automatic compare_with_model(input string where);
         checks++;
         if (sel !== sel_ref || settle !== settle_ref || gate_reset !== gate_reset_ref || busy !== busy_ref
                 || valid !== valid_ref || site !== site_ref)
             fail($sformatf("%s: RTL %s, model %s", where, shown(sel, settle, gate_reset, busy, valid, site),
                            shown(sel_ref, settle_ref, gate_reset_ref, busy_ref, valid_ref, site_ref)));
+        checks++;
+        if (en !== en_ref)
+            fail($sformatf("%s: RTL en %b, model en %b", where, en, en_ref));
     endtask
 
     task automatic compare_product(input string where);
@@ -144,6 +162,9 @@ module apus_ctrl_tb #(
                                  product_site),
                            shown(product_sel_ref, product_settle_ref, product_gate_reset_ref, product_busy_ref,
                                  product_valid_ref, product_site_ref)));
+        checks++;
+        if (product_en !== product_en_ref)
+            fail($sformatf("product, %s: RTL en %b, model en %b", where, product_en, product_en_ref));
     endtask
 
     // Rule checker. It samples in the middle of each cycle, where the inputs held are the ones that the
@@ -172,8 +193,9 @@ module apus_ctrl_tb #(
     always @(negedge rst_n) disturbed = 1;
 
     always @(negedge clk) begin : rule_checker
-        logic busy_expected;
-        int   last_age;
+        logic             busy_expected;
+        logic [SITES-1:0] en_expected;
+        int               last_age;
 
         compare_with_model("cycle");
         compare_product("cycle");
@@ -184,6 +206,14 @@ module apus_ctrl_tb #(
         checks++;
         if ($isunknown(product_sel) || $countones(product_sel) > 1)
             fail($sformatf("product sel %b is neither one-hot nor zero", product_sel));
+
+        // a selected site must be enabled
+        checks++;
+        if ((sel & ~en) !== '0)
+            fail($sformatf("sel %b has a site that en %b leaves disabled", sel, en));
+        checks++;
+        if ((product_sel & ~product_en) !== '0)
+            fail($sformatf("product sel %b has a site that en %b leaves disabled", product_sel, product_en));
 
         // a go that the controller ignores must have found busy high
         checks++;
@@ -288,6 +318,20 @@ module apus_ctrl_tb #(
             expect_outputs("idle", sel_before, 1'b0, 1'b0, 1'b0, 1'b0, target);
         end
 
+        // A visit enables its site and the next one from its break to its last cycle. A select change, and
+        // the idle time after a change or a visit, enable the selected site alone.
+        if (rst_n !== 1'b1 || since_release < HOLD || !served) begin
+            en_expected = '0;
+        end else if (visiting && age >= 0 && age < VISIT) begin
+            en_expected = pair(target);
+            if (age == 0)
+                pairs_seen++;
+        end else begin
+            en_expected = one_hot(target);
+        end
+        expect_enables($sformatf("age %0d, %s site %0d", age, visiting ? "visit of" : "change to", target),
+                       en_expected);
+
         go_before = go;
         scan_before = scan;
         addr_before = addr;
@@ -336,6 +380,8 @@ module apus_ctrl_tb #(
         expect_outputs($sformatf("1 ns after reset, %0.0f ns after an edge", offset), '0, 1'b1, 1'b1, 1'b1,
                        1'b0, 0);
         expect_product("1 ns after reset", '0, 1'b1, 1'b1, 1'b1, 1'b0, 0);
+        expect_enables("1 ns after reset", '0);
+        expect_enables("1 ns after reset", '0, 1);
         compare_with_model("1 ns after reset");
         if (edges_held == 0) begin
             #(release_offset - offset - 1.0);
@@ -370,6 +416,7 @@ module apus_ctrl_tb #(
         int taken;
         taken = since_release;
         expect_outputs($sformatf("%s, break", name), '0, 1'b1, 1'b1, 1'b1, 1'b0, index);
+        expect_enables($sformatf("%s, break", name), one_hot(index));
         reach_edge(taken + SETTLE - RELEASE + 1);
         expect_outputs($sformatf("%s, last cycle of the gate reset", name), one_hot(index), 1'b1, 1'b1, 1'b1,
                        1'b0, index);
@@ -378,6 +425,7 @@ module apus_ctrl_tb #(
                        index);
         reach_edge(taken + SETTLE + 2);
         expect_outputs($sformatf("%s, end of settle", name), one_hot(index), 1'b0, 1'b0, 1'b0, 1'b0, index);
+        expect_enables($sformatf("%s, end of settle", name), one_hot(index));
     endtask
 
     task automatic expect_unit(input bit on_product, input string where, input logic [SITES-1:0] want_sel,
@@ -399,6 +447,7 @@ module apus_ctrl_tb #(
         wait_cycles = on_product ? PRODUCT_WAIT : WAIT;
         record_cycles = on_product ? PRODUCT_RECORD : RECORD;
         expect_unit(on_product, $sformatf("%s, break", name), '0, 1'b1, 1'b1, 1'b1, 1'b0, index);
+        expect_enables($sformatf("%s, break", name), pair(index), on_product);
         reach_edge(taken + 2);
         expect_unit(on_product, $sformatf("%s, make", name), one_hot(index), 1'b1, 1'b1, 1'b1, 1'b0, index);
         reach_edge(taken + SETTLE - RELEASE + 1);
@@ -410,6 +459,7 @@ module apus_ctrl_tb #(
         reach_edge(taken + SETTLE + 2);
         expect_unit(on_product, $sformatf("%s, first cycle of the wait", name), one_hot(index), 1'b0, 1'b0, 1'b1,
                     1'b0, index);
+        expect_enables($sformatf("%s, first cycle of the wait", name), pair(index), on_product);
         reach_edge(taken + SETTLE + wait_cycles + 1);
         expect_unit(on_product, $sformatf("%s, last cycle of the wait", name), one_hot(index), 1'b0, 1'b0, 1'b1,
                     1'b0, index);
@@ -421,6 +471,7 @@ module apus_ctrl_tb #(
         scanning = on_product ? product_scan : scan;
         expect_unit(on_product, $sformatf("%s, last cycle of the record", name), one_hot(index), 1'b0, 1'b0,
                     1'b1, scanning === 1'b1, index);
+        expect_enables($sformatf("%s, last cycle of the record", name), pair(index), on_product);
     endtask
 
     task automatic wait_product_idle();
@@ -470,6 +521,7 @@ module apus_ctrl_tb #(
         reach_edge(1199);
         pulse(5);
         expect_outputs("edge 1199, last cycle of the hold", '0, 1'b1, 1'b1, 1'b1, 1'b0, 0);
+        expect_enables("edge 1199, last cycle of the hold", '0);
         pulse(6);
         checks++;
         if (accepted != 0 || busy !== 1'b0 || settle !== 1'b1 || gate_reset !== 1'b0 || sel !== '0)
@@ -477,6 +529,7 @@ module apus_ctrl_tb #(
                   "or busy and the gate reset did not fall at edge 1200"});
         pulse(3);
         expect_outputs("first request, break", '0, 1'b1, 1'b1, 1'b1, 1'b0, 3);
+        expect_enables("first request, break", one_hot(3));
         next_cycle();
         checks++;
         if (accepted != 1 || sel !== one_hot(3))
@@ -511,6 +564,7 @@ module apus_ctrl_tb #(
         pulse(6);
         follow_change("back-to-back, site 6", 6);
         pulse(7);
+        expect_enables("back-to-back, site 6 dropped at the break of site 7", one_hot(7));
         follow_change("back-to-back, site 7", 7);
         pulse(0);
         follow_change("back-to-back, site 0", 0);
@@ -709,10 +763,13 @@ module apus_ctrl_tb #(
         scan = 1'b0;
         reach_edge(first_edge + SETTLE + WAIT + 2);
         expect_outputs("scan fell in the wait, first cycle of the record", one_hot(1), 1'b0, 1'b0, 1'b1, 1'b0, 1);
+        expect_enables("scan fell in the wait, first cycle of the record", one_hot(1) | one_hot(2));
         reach_edge(first_edge + VISIT);
         expect_outputs("scan fell in the wait, last cycle of the record", one_hot(1), 1'b0, 1'b0, 1'b1, 1'b0, 1);
+        expect_enables("scan fell in the wait, last cycle of the record", one_hot(1) | one_hot(2));
         next_cycle();
         expect_outputs("scan fell in the wait, idle", one_hot(1), 1'b0, 1'b0, 1'b0, 1'b0, 1);
+        expect_enables("scan fell in the wait, idle", one_hot(1));
 
         scan = 1'b1;
         next_cycle();
@@ -730,8 +787,10 @@ module apus_ctrl_tb #(
         compare_with_model("1 ns after scan fell in the record");
         reach_edge(first_edge + VISIT);
         expect_outputs("scan fell in the record, last cycle of it", one_hot(2), 1'b0, 1'b0, 1'b1, 1'b0, 2);
+        expect_enables("scan fell in the record, last cycle of it", one_hot(2) | one_hot(3));
         next_cycle();
         expect_outputs("scan fell in the record, idle", one_hot(2), 1'b0, 1'b0, 1'b0, 1'b0, 2);
+        expect_enables("scan fell in the record, idle", one_hot(2));
 
         // scan low for five record cycles, then high again to the end
         scan = 1'b1;
@@ -750,6 +809,68 @@ module apus_ctrl_tb #(
         wait_idle();
         expect_outputs("scan sampled at the break only, idle", one_hot(1), 1'b0, 1'b0, 1'b0, 1'b0, 1);
         report_case("scan falling mid-visit");
+
+        // the pair moves on at each break: site 0 with 1, then site 1 with 2 and site 0 dropped
+        $display("ctrl_tb: case enables one visit ahead");
+        wait_idle();
+        scan = 1'b1;
+        next_cycle();
+        expect_enables("scan from idle, break of site 0", one_hot(0) | one_hot(1));
+        checks++;
+        if (sel !== '0)
+            fail($sformatf("scan from idle, break of site 0: sel %b, expected zero", sel));
+        first_edge = since_release;
+        reach_edge(first_edge + 2);
+        expect_enables("site 0, make", one_hot(0) | one_hot(1));
+        reach_edge(first_edge + VISIT);
+        expect_enables("site 0, last cycle of the record", one_hot(0) | one_hot(1));
+        next_cycle();
+        expect_outputs("break of site 1", '0, 1'b1, 1'b1, 1'b1, 1'b0, 1);
+        expect_enables("break of site 1", one_hot(1) | one_hot(2));
+        next_cycle();
+        expect_enables("make of site 1", one_hot(1) | one_hot(2));
+        scan = 1'b0;
+        wait_idle();
+        expect_enables("scan fell, idle on site 1", one_hot(1));
+        report_case("enables one visit ahead");
+
+        // A go for the enabled neighbour, or for another site, in a visit is ignored and leaves the pair. Once
+        // the scan has stopped, a request for the former neighbour enables it alone.
+        $display("ctrl_tb: case request while a neighbour is enabled");
+        ignored_at_start = ignored;
+        accepted_at_start = accepted;
+        scan = 1'b1;
+        next_cycle();
+        first_edge = since_release;
+        reach_edge(first_edge + SETTLE + 5);
+        pulse(1);
+        expect_outputs("go for the neighbour in the wait of site 0", one_hot(0), 1'b0, 1'b0, 1'b1, 1'b0, 0);
+        expect_enables("go for the neighbour in the wait of site 0", one_hot(0) | one_hot(1));
+        reach_edge(first_edge + SETTLE + WAIT + 10);
+        pulse(5);
+        expect_enables("go for site 5 in the record of site 0", one_hot(0) | one_hot(1));
+        reach_edge(first_edge + VISIT + 1);
+        first_edge = since_release;
+        expect_enables("break of site 1", one_hot(1) | one_hot(2));
+        reach_edge(first_edge + SETTLE + WAIT + 10);
+        scan = 1'b0;
+        reach_edge(first_edge + VISIT);
+        go = 1'b1;
+        addr = ADDR'(2);
+        next_cycle();
+        go = 1'b0;
+        expect_outputs("go for the neighbour at the last edge, idle", one_hot(1), 1'b0, 1'b0, 1'b0, 1'b0, 1);
+        expect_enables("go for the neighbour at the last edge, idle", one_hot(1));
+        pulse(2);
+        expect_enables("request for the former neighbour, break", one_hot(2));
+        follow_change("request for the former neighbour", 2);
+        pulse(1);
+        follow_change("request for the site before", 1);
+        checks++;
+        if (ignored != ignored_at_start + 3 || accepted != accepted_at_start + 2)
+            fail($sformatf("request while a neighbour is enabled: %0d ignored and %0d accepted, expected 3 and 2",
+                           ignored - ignored_at_start, accepted - accepted_at_start));
+        report_case("request while a neighbour is enabled");
 
         // go at the make, in settle, wait and record, and at the last edge with scan high and with it low
         $display("ctrl_tb: case go while scanning");
@@ -813,11 +934,14 @@ module apus_ctrl_tb #(
         first_edge = since_release;
         reach_edge(first_edge + SETTLE + WAIT + 22);
         expect_outputs("record of site 1, before reset", one_hot(1), 1'b0, 1'b0, 1'b1, 1'b1, 1);
+        expect_enables("record of site 1, before reset", one_hot(1) | one_hot(2));
         reset_at(37.0, 2);
         reach_edge(HOLD);
         expect_outputs("scan held through reset, last cycle of the hold", '0, 1'b1, 1'b1, 1'b1, 1'b0, 0);
+        expect_enables("scan held through reset, last cycle of the hold", '0);
         next_cycle();
         expect_outputs("scan held through reset, break at edge HOLD", '0, 1'b1, 1'b1, 1'b1, 1'b0, 0);
+        expect_enables("scan held through reset, break at edge HOLD", one_hot(0) | one_hot(1));
 
         // short reset in the break, then reset in the wait with scan dropped
         reset_at(23.0, 0, 71.0);
@@ -826,10 +950,12 @@ module apus_ctrl_tb #(
         first_edge = since_release;
         reach_edge(first_edge + SETTLE + 10);
         expect_outputs("wait, before reset", one_hot(0), 1'b0, 1'b0, 1'b1, 1'b0, 0);
+        expect_enables("wait, before reset", one_hot(0) | one_hot(1));
         reset_at(61.0, 1);
         scan = 1'b0;
         reach_edge(HOLD + 1);
         expect_outputs("reset in the wait, idle after the hold", '0, 1'b1, 1'b0, 1'b0, 1'b0, 0);
+        expect_enables("reset in the wait, idle after the hold", '0);
         report_case("reset mid-visit");
 
         // every site in turn and back to site 0
@@ -839,9 +965,12 @@ module apus_ctrl_tb #(
         next_cycle();
         for (int index = 0; index < SITES; index++) begin
             follow_visit($sformatf("wrap, site %0d", index), index);
+            if (index == SITES - 1)
+                expect_enables($sformatf("wrap, last cycle of site %0d", index), one_hot(SITES - 1) | one_hot(0));
             next_cycle();
         end
         expect_outputs("after the last site, break of site 0", '0, 1'b1, 1'b1, 1'b1, 1'b0, 0);
+        expect_enables("after the last site, break of site 0", one_hot(0) | one_hot(1));
         scan = 1'b0;
         wait_idle();
         checks++;
@@ -902,14 +1031,17 @@ module apus_ctrl_tb #(
         expect_product("site 1, break", '0, 1'b1, 1'b1, 1'b1, 1'b0, 1);
         reach_edge(first_edge + SETTLE + PRODUCT_WAIT + 2 + PRODUCT_RECORD / 2);
         expect_product("site 1, middle of the record", one_hot(1), 1'b0, 1'b0, 1'b1, 1'b1, 1);
+        expect_enables("site 1, middle of the record", one_hot(1) | one_hot(2), 1);
         product_scan = 1'b0;
         #1;
         expect_product("site 1, 1 ns after scan fell", one_hot(1), 1'b0, 1'b0, 1'b1, 1'b0, 1);
         compare_product("1 ns after scan fell");
         reach_edge(first_edge + 1 + SETTLE + PRODUCT_WAIT + PRODUCT_RECORD);
         expect_product("site 1, last cycle of the record", one_hot(1), 1'b0, 1'b0, 1'b1, 1'b0, 1);
+        expect_enables("site 1, last cycle of the record", one_hot(1) | one_hot(2), 1);
         next_cycle();
         expect_product("site 1, idle", one_hot(1), 1'b0, 1'b0, 1'b0, 1'b0, 1);
+        expect_enables("site 1, idle", one_hot(1), 1);
         report_case("scan at the product's WAIT and RECORD");
 
         $display("ctrl_tb: %0d checks, %0d requests accepted, %0d ignored, %0d resets",
@@ -918,6 +1050,7 @@ module apus_ctrl_tb #(
                   "%0d go dropped for scan, %0d record cycles with scan high and %0d with it low"},
                  visits, joined, wraps, visits_idled, scan_won, recorded, record_gaps);
         $display("ctrl_tb: the gate reset was released in %0d changes", released);
+        $display("ctrl_tb: %0d visits began with their site and the next one enabled", pairs_seen);
         $display("failures = %0d", failures);
         $finish;
     end
