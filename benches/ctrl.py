@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+import time
 
 import measure
 
@@ -20,8 +22,37 @@ BENCHES = [
     ("apus_ctrl_reset_tb", ["tb/apus_ctrl_reset_tb.sv"], ["failures", "reset_unknowns"], {}),
 ]
 
+FIGURES = ["failures", "reset_unknowns"]
+
 RUN_ERROR = re.compile(r"^(error|vvp error|fatal)\b|\$fatal|\$error", re.IGNORECASE)
 SITES_LINE = re.compile(r"^ctrl(?:_reset)?_tb: SITES (\S+),")
+
+
+def read_sizes(arguments):
+    """The sizes to run, every size in SITES or the one size that '--sites N' names."""
+    if not arguments:
+        return list(SITES)
+    if len(arguments) == 1 and arguments[0].startswith("--sites="):
+        arguments = arguments[0].split("=", 1)
+    if len(arguments) != 2 or arguments[0] != "--sites":
+        raise measure.MeasureError(f"unreadable arguments '{' '.join(arguments)}', expected none or '--sites N'")
+    if not re.fullmatch(r"\d+", arguments[1]) or int(arguments[1]) not in SITES:
+        raise measure.MeasureError(f"--sites {arguments[1]}: the sizes are {' and '.join(map(str, SITES))}")
+    return [int(arguments[1])]
+
+
+def sum_counts(runs):
+    """Each figure summed over the testbench runs, every figure reported by one run at least."""
+    totals = {}
+    for counts in runs:
+        for figure, count in counts.items():
+            if figure not in FIGURES:
+                raise measure.MeasureError(f"a run reports '{figure}', which is not a figure of this bench")
+            totals[figure] = totals.get(figure, 0) + count
+    missing = [figure for figure in FIGURES if figure not in totals]
+    if missing:
+        raise measure.MeasureError(f"no run reports {', '.join(missing)}")
+    return {figure: totals[figure] for figure in FIGURES}
 
 
 def read_count(text, name):
@@ -85,6 +116,7 @@ def run_bench(folder, top, sources, figures, sites, settings):
 
     # run it, passing its progress lines on as they come
     print(f"ctrl: running {top} with SITES {sites}", flush=True)
+    started = time.monotonic()
     lines = []
     with subprocess.Popen(["vvp", "-n", image], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                           cwd=folder) as process:
@@ -100,6 +132,7 @@ def run_bench(folder, top, sources, figures, sites, settings):
         print(f"ctrl: vvp: {line}")
     if process.returncode != 0 or errors:
         raise measure.MeasureError(f"vvp failed on {top} with SITES {sites} (exit {process.returncode})")
+    print(f"ctrl: {top} with SITES {sites} ran in {time.monotonic() - started:.1f} s", flush=True)
 
     # refuse a run at another size than asked for
     reported = read_sites(text)
@@ -109,7 +142,9 @@ def run_bench(folder, top, sources, figures, sites, settings):
 
 
 def main():
+    sizes = read_sizes(sys.argv[1:])
     folder = measure.run_folder()
+    print(f"ctrl: SITES {' and '.join(map(str, sizes))}", flush=True)
 
     # the RTL's own defaults for the testbench's product pair
     with open(os.path.join(ROOT, RTL[0])) as source:
@@ -117,16 +152,15 @@ def main():
     print(f"ctrl: RTL defaults WAIT {defaults['WAIT']}, RECORD {defaults['RECORD']}", flush=True)
 
     # sum each figure over the testbenches and sizes
-    totals = {"failures": 0, "reset_unknowns": 0}
-    for sites in SITES:
+    runs = []
+    for sites in sizes:
         for top, sources, figures, taken in BENCHES:
             settings = {key: defaults[name] for key, name in taken.items()}
             counts = run_bench(folder, top, sources, figures, sites, settings)
             shown = ", ".join(f"{figure} {count}" for figure, count in counts.items())
             print(f"ctrl: {top} with SITES {sites}: {shown}", flush=True)
-            for figure, count in counts.items():
-                totals[figure] += count
-    for figure, count in totals.items():
+            runs.append(counts)
+    for figure, count in sum_counts(runs).items():
         print(f"{figure} = {count}")
 
 

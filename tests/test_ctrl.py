@@ -103,3 +103,63 @@ def test_read_defaults_takes_the_parameter_list():
 def test_read_defaults_refuses(text):
     with pytest.raises(measure.MeasureError):
         ctrl.read_defaults(text, ["WAIT", "RECORD"])
+
+
+# read_sizes
+
+def test_read_sizes_runs_both_without_the_option():
+    assert ctrl.read_sizes([]) == [8, 64]
+
+
+@pytest.mark.parametrize("arguments, sizes", [
+    (["--sites", "64"], [64]),
+    (["--sites", "8"], [8]),
+    (["--sites=64"], [64]),
+])
+def test_read_sizes_takes_one_size(arguments, sizes):
+    assert ctrl.read_sizes(arguments) == sizes
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--sites"],
+    ["--sites", ""],
+    ["--sites", "16"],
+    ["--sites", "6x"],
+    ["--sites", "-64"],
+    ["--sites", "64.0"],
+    ["--sites", "64", "--sites", "8"],
+    ["--sites", "64", "8"],
+    ["--site", "64"],
+    ["64"],
+    ["--sites="],
+])
+def test_read_sizes_refuses(arguments):
+    with pytest.raises(measure.MeasureError):
+        ctrl.read_sizes(arguments)
+
+
+# sum_counts
+
+BENCH = {"failures": 3}
+RESET = {"failures": 1, "reset_unknowns": 40}
+
+
+@pytest.mark.parametrize("runs", [[BENCH, RESET], [RESET, BENCH]])
+def test_sum_counts_adds_every_run_in_either_order(runs):
+    assert ctrl.sum_counts(runs) == {"failures": 4, "reset_unknowns": 40}
+
+
+def test_sum_counts_of_clean_runs():
+    assert ctrl.sum_counts([{"failures": 0}, {"failures": 0, "reset_unknowns": 0}]) == {
+        "failures": 0, "reset_unknowns": 0}
+
+
+@pytest.mark.parametrize("runs", [
+    [],
+    [BENCH],
+    [BENCH, {"failures": 1}],
+    [BENCH, dict(RESET, unknowns=2)],
+])
+def test_sum_counts_refuses(runs):
+    with pytest.raises(measure.MeasureError):
+        ctrl.sum_counts(runs)
