@@ -10,8 +10,12 @@ import time
 
 FLOW_DIR = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(FLOW_DIR)
-WORK = os.path.join(ROOT, "build", "flow")
-CONFIG = os.path.join(FLOW_DIR, "config.mk")
+
+# each size's work folder and configuration, the product's size first
+RUNS = {
+    8: (os.path.join(ROOT, "build", "flow"), os.path.join(FLOW_DIR, "config.mk")),
+    64: (os.path.join(ROOT, "build", "flow64"), os.path.join(FLOW_DIR, "config64.mk")),
+}
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 CORNERS = ["slow", "fast"]
 
@@ -21,6 +25,19 @@ LARGEST_SLACK_NS = 1e6
 
 class FlowError(Exception):
     pass
+
+
+def read_sites(arguments):
+    """The size to run, the product's 8 sites or the one that '--sites N' names."""
+    if not arguments:
+        return 8
+    if len(arguments) == 1 and arguments[0].startswith("--sites="):
+        arguments = arguments[0].split("=", 1)
+    if len(arguments) != 2 or arguments[0] != "--sites":
+        raise FlowError(f"unreadable arguments '{' '.join(arguments)}', expected none or '--sites N'")
+    if not re.fullmatch(r"\d+", arguments[1]) or int(arguments[1]) not in RUNS:
+        raise FlowError(f"--sites {arguments[1]}: the flow has runs for {' and '.join(map(str, RUNS))} sites")
+    return int(arguments[1])
 
 
 def count_drc(text):
@@ -106,14 +123,14 @@ def read_text(path):
         return handle.read()
 
 
-def make(arguments, log_path):
+def make(arguments, log_path, work, config):
     # Keep an outer make's flags out of the flow's own make.
     environment = {key: value for key, value in os.environ.items()
                    if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     command = ["make", "-f", os.path.join(os.environ["FLOW_HOME"], "Makefile"),
-               f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}"] + arguments
+               f"DESIGN_CONFIG={config}", f"WORK_HOME={work}"] + arguments
     with open(log_path, "w") as log:
-        result = subprocess.run(command, cwd=WORK, env=environment, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         tail = read_text(log_path).splitlines()[-15:]
         for line in tail:
@@ -121,19 +138,19 @@ def make(arguments, log_path):
         raise FlowError(f"make {' '.join(arguments)} failed (exit {result.returncode}), see {log_path}")
 
 
-def flow_variable(name):
+def flow_variable(name, work, config):
     """A variable as the flow's make sets it from the configuration."""
-    log_path = os.path.join(WORK, f"print_{name}.log")
-    make(["-s", f"print-{name}"], log_path)
+    log_path = os.path.join(work, f"print_{name}.log")
+    make(["-s", f"print-{name}"], log_path, work, config)
     values = re.findall(rf"^{name}: (.*)$", read_text(log_path), flags=re.MULTILINE)
     if len(values) != 1 or not values[0].strip():
         raise FlowError(f"the flow does not set {name}")
     return values[0].strip()
 
 
-def run_sta(corner, liberty, results):
+def run_sta(corner, liberty, results, work):
     # time the final database at one library corner
-    log_path = os.path.join(WORK, f"sta_{corner}.log")
+    log_path = os.path.join(work, f"sta_{corner}.log")
     environment = dict(os.environ,
                        STA_LIBERTY=liberty,
                        STA_ODB=os.path.join(results, "6_final.odb"),
@@ -144,7 +161,7 @@ def run_sta(corner, liberty, results):
             raise FlowError(f"{environment[name]}: no such file")
     command = ["openroad", "-exit", "-no_init", "-threads", "2", os.path.join(FLOW_DIR, "sta.tcl")]
     with open(log_path, "w") as log:
-        status = subprocess.run(command, cwd=WORK, env=environment, stdout=log, stderr=subprocess.STDOUT)
+        status = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
     text = read_text(log_path)
     errors = [line for line in text.splitlines() if re.match(r"\[ERROR|Error:", line)]
     if status.returncode != 0 or errors:
@@ -155,26 +172,29 @@ def run_sta(corner, liberty, results):
 
 
 def main():
+    sites = read_sites(sys.argv[1:])
+    work, config = RUNS[sites]
     for variable in ("FLOW_HOME", "PDK_ROOT"):
         if not os.environ.get(variable):
             raise FlowError(f"{variable} is not set")
     started = time.time()
 
     # start from an empty work folder
-    shutil.rmtree(WORK, ignore_errors=True)
-    os.makedirs(WORK)
-    print(f"flow: work folder {WORK}")
+    shutil.rmtree(work, ignore_errors=True)
+    os.makedirs(work)
+    print(f"flow: SITES {sites}, configuration {os.path.basename(config)}")
+    print(f"flow: work folder {work}")
 
     # run the stock flow stage by stage
     for stage in STAGES:
         stage_started = time.time()
-        make([stage], os.path.join(WORK, f"make_{stage}.log"))
+        make([stage], os.path.join(work, f"make_{stage}.log"), work, config)
         print(f"flow: {stage} done in {time.time() - stage_started:.0f} s")
 
     # read the routing checks
-    results = flow_variable("RESULTS_DIR")
-    reports = flow_variable("REPORTS_DIR")
-    logs = flow_variable("LOG_DIR")
+    results = flow_variable("RESULTS_DIR", work, config)
+    reports = flow_variable("REPORTS_DIR", work, config)
+    logs = flow_variable("LOG_DIR", work, config)
     route_log = read_text(os.path.join(logs, "5_2_route.log"))
     drc = count_drc(read_text(os.path.join(reports, "5_route_drc.rpt")))
     if drc != route_violations(route_log):
@@ -187,8 +207,8 @@ def main():
     # time both library corners with parasitics
     corners = {}
     for corner in CORNERS:
-        liberty = flow_variable(f"{corner.upper()}_LIB_FILES")
-        corners[corner] = run_sta(corner, liberty, results)
+        liberty = flow_variable(f"{corner.upper()}_LIB_FILES", work, config)
+        corners[corner] = run_sta(corner, liberty, results, work)
         result = corners[corner]
         print(f"flow: {corner} corner ({os.path.basename(liberty)}): setup slack {result['setup_ns']:.3f} ns, "
               f"hold slack {result['hold_ns']:.3f} ns, {result['endpoints']} endpoints, "

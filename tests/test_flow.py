@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from flow import run
@@ -109,3 +111,42 @@ def test_combine_swapped_corners():
 def test_combine_refuses_no_corner():
     with pytest.raises(run.FlowError):
         run.combine(0, 0, {})
+
+
+# read_sites and the runs
+
+def test_read_sites_defaults_to_the_product():
+    assert run.read_sites([]) == 8
+
+
+@pytest.mark.parametrize("arguments, sites", [
+    (["--sites", "64"], 64),
+    (["--sites", "8"], 8),
+    (["--sites=64"], 64),
+])
+def test_read_sites_takes_one_size(arguments, sites):
+    assert run.read_sites(arguments) == sites
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--sites"],
+    ["--sites", ""],
+    ["--sites", "16"],
+    ["--sites", "6x"],
+    ["--sites", "-64"],
+    ["--sites", "64", "8"],
+    ["--sites", "64", "--sites", "8"],
+    ["--site", "64"],
+    ["64"],
+])
+def test_read_sites_refuses(arguments):
+    with pytest.raises(run.FlowError):
+        run.read_sites(arguments)
+
+
+def test_each_size_has_its_own_folder_and_configuration():
+    work, config = run.RUNS[8]
+    assert (os.path.basename(work), os.path.basename(config)) == ("flow", "config.mk")
+    work, config = run.RUNS[64]
+    assert (os.path.basename(work), os.path.basename(config)) == ("flow64", "config64.mk")
+    assert os.path.isfile(run.RUNS[8][1]) and os.path.isfile(run.RUNS[64][1])
