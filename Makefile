@@ -8,10 +8,6 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: test
 
-# main job: the whole channel at typical
-sim: check-tools $(CONTROLLERS)
-	signoff sim signoff/apus_mux.toml channel --corner tt
-
 check-tools:
 	@for tool in ngspice magic iverilog vvp yosys openroad signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "Error: $$tool is not installed"; exit 1; }; \
@@ -40,9 +36,14 @@ build/layout/core.gds: layout/core.tcl
 picture: build/layout/core.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
 
-# controllers for the channel and regain runs, loaded by ngspice's d_cosim
-CONTROLLERS := build/ctrl/channel_ctrl.vvp build/ctrl/regain_ctrl.vvp build/ctrl/scan_ctrl.vvp
+# controllers for the channel, regain, scan and column runs, loaded by ngspice's d_cosim
+CONTROLLERS := build/ctrl/channel_ctrl.vvp build/ctrl/regain_ctrl.vvp build/ctrl/scan_ctrl.vvp \
+  build/ctrl/col_ctrl.vvp
 controllers: $(CONTROLLERS)
+
+# main job: the whole channel at typical, with the drawn core extracted
+sim: check-tools layout $(CONTROLLERS)
+	signoff sim signoff/apus_mux.toml channel --corner tt
 
 build/ctrl/channel_ctrl.vvp: rtl/apus_ctrl.sv benches/channel_ctrl.sv
 	mkdir -p $(@D)
@@ -58,6 +59,11 @@ build/ctrl/regain_ctrl.vvp: rtl/apus_ctrl.sv benches/channel_ctrl.sv Makefile
 build/ctrl/scan_ctrl.vvp: rtl/apus_ctrl.sv benches/scan_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s scan_ctrl -o $@ $^
+
+# site 4, then site 5 at 1 ms, on the 64-site controller
+build/ctrl/col_ctrl.vvp: rtl/apus_ctrl.sv benches/col_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s col_ctrl -o $@ $^
 
 unit:
 	$(PYTHON) -m pytest -q tests
