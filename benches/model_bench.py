@@ -5,6 +5,8 @@ import math
 import os
 import re
 import subprocess
+import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -20,6 +22,7 @@ GATE_SWEEP = (-0.4, 0.4, 0.001)
 MOS_PARAMETERS = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+SELECTED = 3
 
 LNA_ROLES = {
     "mirror_diode": r"xmd\d+", "mirror_out": r"xmo\d+", "resistor_diode": "xrsd", "resistor_out": "xrso",
@@ -30,6 +33,32 @@ LNA_INJECTIONS = {
     "mirror_diode": "imirror_diode", "mirror_out": "imirror_out", "resistor_diode": "iresistor_diode",
     "resistor_out": "iresistor_out", "second": "isecond", "pseudo_n": "ipseudo_n", "pseudo_p": "ipseudo_p",
 }
+
+
+@dataclass(frozen=True)
+class Top:
+    name: str           # top cell, in cells/NAME.spice
+    mux: str            # the cell in the core's place: the gates onto mo and mr and the LNA's input pair
+    instance: str       # its instance in the LNA deck and the top
+    sites: int
+    decks: dict         # LNA and whole-channel decks in model/decks
+
+
+TOPS = {
+    "apus_mux": Top("apus_mux", "core", "xcore", 8, {"lna": "lna.sp", "channel": "channel.sp"}),
+    "apus_col64": Top("apus_col64", "column", "xcol", 64, {"lna": "col_lna.sp", "channel": "col_channel.sp"}),
+}
+
+
+def top_of(arguments):
+    """The top named by --top, the channel's without it."""
+    if not arguments:
+        return TOPS["apus_mux"]
+    if len(arguments) != 2 or arguments[0] != "--top":
+        raise ModelError(f"usage: python3 -m benches.model_bench [--top {'|'.join(TOPS)}], not {' '.join(arguments)}")
+    if arguments[1] not in TOPS:
+        raise ModelError(f"no top named {arguments[1]}, only {', '.join(TOPS)}")
+    return TOPS[arguments[1]]
 
 
 # deck text
@@ -75,7 +104,8 @@ def same_grid(first, second):
 
 
 class Bench:
-    def __init__(self):
+    def __init__(self, top):
+        self.setup = top
         self.folder = measure.run_folder()
         self.header = os.environ.get("SIGNOFF_HEADER", "")
         self.cells_path = os.environ.get("SIGNOFF_NETLIST", "")
@@ -90,11 +120,14 @@ class Bench:
         # take the leaf cells from signoff's netlist and the top cell from the project
         with open(self.cells_path) as handle:
             self.cells = ngspice.parse_subcircuits(handle.read())
-        for name in ("site", "core", "lna", "lpf", "bias"):
+        for name in ("site", top.mux, "lna", "lpf", "bias"):
             if name not in self.cells:
                 raise ModelError(f"the netlist in SIGNOFF_NETLIST has no subcircuit {name}")
-        with open(os.path.join(ROOT, "cells", "apus_mux.spice")) as handle:
-            self.top = ngspice.parse_subcircuits(handle.read())["apus_mux"]
+        with open(os.path.join(ROOT, "cells", f"{top.name}.spice")) as handle:
+            tops = ngspice.parse_subcircuits(handle.read())
+        if top.name not in tops:
+            raise ModelError(f"cells/{top.name}.spice has no subcircuit {top.name}")
+        self.top = tops[top.name]
 
         # give every run of this bench one thread
         with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
@@ -160,7 +193,7 @@ def site_stage(bench):
     pseudo = blocks.matching(site, r"xr\d+")
     references = blocks.capacitors_between(bench.top, "gref", "bath")
     if not references:
-        raise ModelError("apus_mux has no reference capacitor between gref and bath")
+        raise ModelError(f"{bench.top.name} has no reference capacitor between gref and bath")
 
     # device parameters of both sites and the reference capacitance
     paths = {"selected": "xactive", "reference": "xreference"}
@@ -176,7 +209,7 @@ def site_stage(bench):
 
     injections = ["igate_sel", "iout_sel", "igate_ref", "iout_ref"]
     bench.run("site.sp", {
-        "active_load": bench.next_stage("osel", "o3"),
+        "active_load": bench.next_stage("osel", f"o{SELECTED}"),
         "reference_load": bench.next_stage("oref", "oref"),
         "reference_capacitors": "\n".join(instance_line(f"xref_{element.name}", ("gref", "bath"), element)
                                           for element in references),
@@ -260,7 +293,8 @@ def site_stage(bench):
 
 def gate_iv(bench):
     low, high, step = GATE_SWEEP
-    bench.run("gate_iv.sp", {"active_load": bench.next_stage("osel", "o3"), "low": low, "high": high, "step": step})
+    bench.run("gate_iv.sp", {"active_load": bench.next_stage("osel", f"o{SELECTED}"),
+                             "low": low, "high": high, "step": step})
     scale, table = ngspice.read_table(bench.file("gate_iv.dat"))
     if "current" not in table:
         raise ModelError("gate_iv.dat has no current column")
@@ -269,11 +303,25 @@ def gate_iv(bench):
 
 # LNA and filter
 
+def other_sites(top, others, resistance):
+    """The unselected sites' outputs in the LNA deck.
+
+    The channel's are sources at the selected site's level behind its output resistance. The column's are
+    disabled sites on their trickle, gates at their rest on VSS, so that the off gates on mo sit at the
+    disabled level as in the column.
+    """
+    if top.name == "apus_mux":
+        return [f"r{n} level o{n} {resistance:.6g} noisy=0" for n in others]
+    return [f"xs{n} VSS o{n} vb VSS VSS VDD VSS site" for n in others]
+
+
 def lna_stage(bench, site_level, site_resistance):
-    lna, core = bench.cells["lna"], bench.cells["core"]
+    top = bench.setup
+    lna, core = bench.cells["lna"], bench.cells[top.mux]
     roles = {role: blocks.matching(lna, pattern) for role, pattern in LNA_ROLES.items()}
     pair = {"p": blocks.connected(core, "gp"), "n": blocks.connected(core, "gn")}
-    gates = {"gate": blocks.between(core, "o3", "mo"), "reference_gate": blocks.between(core, "oref", "mr")}
+    gates = {"gate": blocks.between(core, f"o{SELECTED}", "mo"),
+             "reference_gate": blocks.between(core, "oref", "mr")}
     inputs = blocks.capacitors_between(lna, "gn", "mo")
     feedback = blocks.capacitors_between(lna, "gn", "out")
     miller = [element for element in lna.elements
@@ -287,7 +335,7 @@ def lna_stage(bench, site_level, site_resistance):
     for side, elements in pair.items():
         for element in elements:
             quantities += [(f"pair_{side}_{element.name}_{parameter}",
-                            blocks.mos_parameter(f"xcore.{element.name}", element, parameter))
+                            blocks.mos_parameter(f"{top.instance}.{element.name}", element, parameter))
                            for parameter in MOS_PARAMETERS]
     for role in ("mirror_diode", "mirror_out", "second_stage"):
         for element in roles[role]:
@@ -303,13 +351,17 @@ def lna_stage(bench, site_level, site_resistance):
                        for element in elements]
     quantities += [("v_outl", "v(outl)")]
 
-    wire = [line for node in [f"o{n}" for n in range(8)] + ["oref", "outl"] for line in bench.wire_load(node, node)]
-    bench.run("lna.sp", {
+    others = [n for n in range(top.sites) if n != SELECTED]
+    wire = [line for node in [f"o{n}" for n in range(top.sites)] + ["oref", "outl"]
+            for line in bench.wire_load(node, node)]
+    bench.run(top.decks["lna"], {
         "site_level": f"{site_level:.6g}",
         "site_resistance": f"{site_resistance:.6g}",
-        "other_sites": "\n".join(f"r{n} level o{n} {site_resistance:.6g} noisy=0" for n in range(8) if n != 3),
+        "other_sites": "\n".join(other_sites(top, others, site_resistance)),
         "wire_loads": "\n".join(wire),
-        "unselected": "\n".join(f"rsel{n} sel{n} 0 1k" for n in range(8) if n != 3),
+        "unselected": "\n".join(f"rsel{n} sel{n} 0 1k" for n in others),
+        "outputs": " ".join(f"o{n}" for n in range(top.sites)),
+        "selects": " ".join(f"sel{n}" for n in range(top.sites)),
         "op_values": op_lines(quantities, "lna_op.txt"),
         "injections": injection_lines(LNA_INJECTIONS.values(), "v(outl)", [("gp", "v(gp)")], "lna"),
     })
@@ -355,7 +407,7 @@ def lna_stage(bench, site_level, site_resistance):
         input_capacitance=c1, feedback_capacitance=c2, gate_capacitance=gate_capacitance,
         leak_n=2 * math.pi * low_corner * c2, leak_p=max(leak_p, 0.0),
         pair_gm=(summed("pair_p", "gm", pair["p"]) + summed("pair_n", "gm", pair["n"])) / 2,
-        pair_p=density(pair["p"], "xcore", "pair_p"), pair_n=density(pair["n"], "xcore", "pair_n"),
+        pair_p=density(pair["p"], top.instance, "pair_p"), pair_n=density(pair["n"], top.instance, "pair_n"),
         mirror_gm=mirror_gm, degeneration=degeneration,
         mirror_diode=density(roles["mirror_diode"], "xlna", "mirror_diode"),
         mirror_out=density(roles["mirror_out"], "xlna", "mirror_out"),
@@ -369,7 +421,7 @@ def lna_stage(bench, site_level, site_resistance):
         pseudo_n=density(roles["pseudo_n"], "xlna", "pseudo_n"),
         pseudo_p=density(roles["pseudo_p"], "xlna", "pseudo_p"),
         gain=mid_gain, low_corner=low_corner, high_corner=high_corner)
-    gate_noise = {name: density(elements, "xcore", name) for name, elements in gates.items()}
+    gate_noise = {name: density(elements, top.instance, name) for name, elements in gates.items()}
 
     unit = noise.thermal(bench.temperature, 1.0)
     print(f"model: lna: C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e15:.1f} fF, a side's gate {gate_capacitance * 1e15:.1f} fF, "
@@ -416,7 +468,7 @@ def lpf_stage(bench, level, resistance, lna_gain):
 # transistor reference
 
 def channel_stage(bench):
-    bench.run("channel.sp", {})
+    bench.run(bench.setup.decks["channel"], {})
     frequency, (at_output,) = measure.read_columns(bench.file("channel_noise.dat"), 1)
     grid, (electrode_output,) = measure.read_columns(bench.file("channel_electrode.dat"), 1)
     if not same_grid(grid, frequency):
@@ -441,7 +493,10 @@ def write_density(path, frequency, densities, electrolyte, transistor):
 
 
 def main():
-    bench = Bench()
+    top = top_of(sys.argv[1:])
+    bench = Bench(top)
+    if top.name != "apus_mux":
+        print(f"model: top {top.name}, {top.sites} sites through {top.mux}")
     print(f"model: corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, {bench.temperature:g} C, "
           f"cells from {bench.cells_path}")
 

@@ -78,13 +78,16 @@ def column():
     return "\n".join(text) + "\n"
 
 
-def top():
+def top(probed=False):
     electrodes = " ".join(f"e{k}" for k in range(SITES))
     selects = " ".join(f"sel{k}" for k in range(SITES))
     enables = " ".join(f"en{k}" for k in range(SITES))
     sites = " ".join(f"o{k}" for k in range(SITES))
+    name, probes, pair_gn, lna_gn = "apus_col64", "", "gn", "gn"
+    if probed:
+        name, probes, pair_gn, lna_gn = "apus_col64_probed", " gn_pair gn_lna", "gn_pair", "gn_lna"
     text = ["* apus_col64", generated(),
-            f".subckt apus_col64 VDD VSS {electrodes} bath {selects} {enables} settle gate_reset out vcm", "",
+            f".subckt {name} VDD VSS {electrodes} bath {selects} {enables} settle gate_reset out vcm{probes}", "",
             "* recording sites"]
     text += [f"xs{k} e{k} o{k} vb en{k} gate_reset VDD VSS site" for k in range(SITES)]
     text += ["", "* blind reference site, always enabled, coupled to the bath by 2.57 pF",
@@ -92,8 +95,8 @@ def top():
              "xcref1 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2",
              "xcref2 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2", "",
              "* mux and input pair, LNA, low-pass, bias",
-             f"xcol VDD VSS {sites} oref {selects} mo mr gp gn d1 d2 ts column",
-             "xlna mo mr gp gn d1 d2 ts settle outl vcm_lna vbt vbo VDD VSS lna",
+             f"xcol VDD VSS {sites} oref {selects} mo mr gp {pair_gn} d1 d2 ts column",
+             f"xlna mo mr gp {lna_gn} d1 d2 ts settle outl vcm_lna vbt vbo VDD VSS lna",
              "xlpf outl out vcm settle vbf VDD VSS lpf",
              "xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias", "",
              "* wire loads between blocks",
@@ -108,7 +111,7 @@ def top():
     return "\n".join(text) + "\n"
 
 
-def rig():
+def rig(dut="apus_col64", probes=""):
     text = ["* col_rig", generated(),
             "* The column as a user connects it: an electrode model on every site, the bath through its reference",
             "* electrode, and select, enable, settle and gate_reset pins through 1 kOhm, with the output load. The",
@@ -126,7 +129,7 @@ def rig():
     electrodes = " ".join(f"e{k}" for k in range(SITES))
     selects = " ".join(f"sel{k}" for k in range(SITES))
     enables = " ".join(f"en{k}" for k in range(SITES))
-    text += [f"xdut VDD VSS {electrodes} bath {selects} {enables} settle gate_reset out vcm apus_col64",
+    text += [f"xdut VDD VSS {electrodes} bath {selects} {enables} settle gate_reset out vcm{probes} {dut}",
              "cload out 0 {cload}"]
     return "\n".join(text) + "\n"
 
@@ -142,11 +145,23 @@ def steady():
     return "\n".join(text) + "\n"
 
 
+def probed():
+    """The top with gn split at the input pair, in its rig, for the loop bench's probe."""
+    cell = top(probed=True).splitlines()[2:]
+    fixture = rig("apus_col64_probed", " pair lnaside").splitlines()[2:]
+    text = ["* col_probed", generated(),
+            "* apus_col64 with the pair's gate gn_pair and the LNA's gn_lna brought out apart, so that a probe can",
+            "* sit between them, instantiated as xdut in the column's rig. The deck adds the probe between pair and",
+            "* lnaside, the supply and the pin drivers."]
+    return "\n".join(text + cell + [""] + fixture) + "\n"
+
+
 OUTPUTS = {
     "cells/column.spice": column,
     "cells/apus_col64.spice": top,
     "benches/col_rig.spice": rig,
     "benches/col_steady.spice": steady,
+    "benches/col_probed.spice": probed,
 }
 
 

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import os
 
 import numpy as np
 import pytest
@@ -518,3 +519,40 @@ def test_fill_a_deck():
     assert model_bench.fill("r1 a b {{value}} $ {vdd}", {"value": "1k"}) == "r1 a b 1k $ {vdd}"
     with pytest.raises(ModelError):
         model_bench.fill("r1 a b {{value}} {{other}}", {"value": "1k"})
+
+
+# column
+
+def test_the_channel_is_the_default_top():
+    assert model_bench.top_of([]).name == "apus_mux"
+    assert model_bench.top_of([]).mux == "core"
+    column = model_bench.top_of(["--top", "apus_col64"])
+    assert (column.name, column.mux, column.instance, column.sites) == ("apus_col64", "column", "xcol", 64)
+
+
+@pytest.mark.parametrize("arguments", [["--top"], ["--top", "apus_col8"], ["apus_col64"], ["--top", "apus_col64", "x"],
+                                       ["--site", "apus_col64"]])
+def test_top_of_refuses(arguments):
+    with pytest.raises(ModelError):
+        model_bench.top_of(arguments)
+
+
+def test_other_sites_of_the_channel_and_the_column():
+    channel_top, column_top = model_bench.TOPS["apus_mux"], model_bench.TOPS["apus_col64"]
+    channel_lines = model_bench.other_sites(channel_top, [0, 7], 7779.0)
+    assert channel_lines == ["r0 level o0 7779 noisy=0", "r7 level o7 7779 noisy=0"]
+    column_lines = model_bench.other_sites(column_top, [n for n in range(64) if n != 3], 7779.0)
+    assert len(column_lines) == 63
+    assert column_lines[0] == "xs0 VSS o0 vb VSS VSS VDD VSS site"
+    assert not any(line.split()[2] == "o3" for line in column_lines)
+
+
+def test_the_column_in_the_cores_place():
+    with open(os.path.join(model_bench.ROOT, "cells", "column.spice")) as handle:
+        column = ngspice.parse_subcircuits(handle.read())["column"]
+    assert column.ports[:2] == ("vdd", "vss")
+    selected = blocks.between(column, "o3", "mo")
+    assert sorted(element.name for element in selected) == ["xt3n", "xt3p"]
+    reference = blocks.between(column, "oref", "mr")
+    assert len(reference) == 2 + 2 * 63
+    assert len(blocks.connected(column, "gp")) == len(blocks.connected(column, "gn")) == 4
