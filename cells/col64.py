@@ -15,8 +15,6 @@ PITCH_UM = 40
 WIRE_FF_PER_UM = 0.1
 COLUMN_FF = round(SITES * PITCH_UM * WIRE_FF_PER_UM)
 
-
-
 def generated(source=""):
     return f"* Written by cells/col64.py{source}; edit the script, not this file."
 
@@ -24,18 +22,15 @@ SLICE = re.compile(r"^x[ijtd]0[np] ")
 REFERENCE = re.compile(r"^x[ijtd]r[np] ")
 PAIR = re.compile(r"^x[ab]\d ")
 
-
 def core_lines():
     with open(os.path.join(ROOT, "cells", "core.spice")) as handle:
         return [line.rstrip("\n") for line in handle]
-
 
 def pick(lines, pattern):
     found = [line for line in lines if pattern.match(line)]
     if not found:
         raise SystemExit(f"col64: cells/core.spice has no line like {pattern.pattern}")
     return found
-
 
 def slice_lines(template, site):
     """The core's slice 0 for another site: its devices and nets renumbered."""
@@ -46,7 +41,6 @@ def slice_lines(template, site):
         tokens[1:5] = [re.sub(r"^(o|sel|selb|selp)0$", rf"\g<1>{site}", token) for token in tokens[1:5]]
         renamed.append(" ".join(tokens))
     return renamed
-
 
 def column():
     lines = core_lines()
@@ -77,14 +71,16 @@ def column():
              f"cwmo mo VSS {COLUMN_FF}f", f"cwmr mr VSS {COLUMN_FF}f", ".ends"]
     return "\n".join(text) + "\n"
 
-
-def top():
+def top(probed=False):
     electrodes = " ".join(f"e{k}" for k in range(SITES))
     selects = " ".join(f"sel{k}" for k in range(SITES))
     enables = " ".join(f"en{k}" for k in range(SITES))
     sites = " ".join(f"o{k}" for k in range(SITES))
+    name, probes, pair_gn, lna_gn = "apus_col64", "", "gn", "gn"
+    if probed:
+        name, probes, pair_gn, lna_gn = "apus_col64_probed", " gn_pair gn_lna", "gn_pair", "gn_lna"
     text = ["* apus_col64", generated(),
-            f".subckt apus_col64 VDD VSS {electrodes} bath {selects} {enables} settle gate_reset out vcm", "",
+            f".subckt {name} VDD VSS {electrodes} bath {selects} {enables} settle gate_reset out vcm{probes}", "",
             "* recording sites"]
     text += [f"xs{k} e{k} o{k} vb en{k} gate_reset VDD VSS site" for k in range(SITES)]
     text += ["", "* blind reference site, always enabled, coupled to the bath by 2.57 pF",
@@ -92,8 +88,8 @@ def top():
              "xcref1 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2",
              "xcref2 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2", "",
              "* mux and input pair, LNA, low-pass, bias",
-             f"xcol VDD VSS {sites} oref {selects} mo mr gp gn d1 d2 ts column",
-             "xlna mo mr gp gn d1 d2 ts settle outl vcm_lna vbt vbo VDD VSS lna",
+             f"xcol VDD VSS {sites} oref {selects} mo mr gp {pair_gn} d1 d2 ts column",
+             f"xlna mo mr gp {lna_gn} d1 d2 ts settle outl vcm_lna vbt vbo VDD VSS lna",
              "xlpf outl out vcm settle vbf VDD VSS lpf",
              "xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias", "",
              "* wire loads between blocks",
@@ -107,8 +103,7 @@ def top():
     text += [".ends"]
     return "\n".join(text) + "\n"
 
-
-def rig():
+def rig(dut="apus_col64", probes=""):
     text = ["* col_rig", generated(),
             "* The column as a user connects it: an electrode model on every site, the bath through its reference",
             "* electrode, and select, enable, settle and gate_reset pins through 1 kOhm, with the output load. The",
@@ -126,10 +121,9 @@ def rig():
     electrodes = " ".join(f"e{k}" for k in range(SITES))
     selects = " ".join(f"sel{k}" for k in range(SITES))
     enables = " ".join(f"en{k}" for k in range(SITES))
-    text += [f"xdut VDD VSS {electrodes} bath {selects} {enables} settle gate_reset out vcm apus_col64",
+    text += [f"xdut VDD VSS {electrodes} bath {selects} {enables} settle gate_reset out vcm{probes} {dut}",
              "cload out 0 {cload}"]
     return "\n".join(text) + "\n"
-
 
 def steady():
     text = ["* col_steady", generated(),
@@ -141,7 +135,6 @@ def steady():
     text += ["vdsettle dsettle 0 {settle_on * vdd}", "vdgate_reset dgate_reset 0 0"]
     return "\n".join(text) + "\n"
 
-
 def startup_pins():
     text = ["* col_startup_pins", generated(),
             "* Pins for the start-up run: site 3 selected and enabled, its pins and settle rising with the supply",
@@ -151,6 +144,15 @@ def startup_pins():
     text += ["vdsettle dsettle VDD 0"]
     return "\n".join(text) + "\n"
 
+def probed():
+    """The top with gn split at the input pair, in its rig, for the loop bench's probe."""
+    cell = top(probed=True).splitlines()[2:]
+    fixture = rig("apus_col64_probed", " pair lnaside").splitlines()[2:]
+    text = ["* col_probed", generated(),
+            "* apus_col64 with the pair's gate gn_pair and the LNA's gn_lna brought out apart, so that a probe can",
+            "* sit between them, instantiated as xdut in the column's rig. The deck adds the probe between pair and",
+            "* lnaside, the supply and the pin drivers."]
+    return "\n".join(text + cell + [""] + fixture) + "\n"
 
 OUTPUTS = {
     "cells/column.spice": column,
@@ -158,8 +160,8 @@ OUTPUTS = {
     "benches/col_rig.spice": rig,
     "benches/col_steady.spice": steady,
     "benches/col_startup_pins.spice": startup_pins,
+    "benches/col_probed.spice": probed,
 }
-
 
 def main(arguments):
     check = arguments == ["--check"]
@@ -181,7 +183,6 @@ def main(arguments):
         raise SystemExit(f"col64: out of date, run python3 cells/col64.py: {', '.join(stale)}")
     if check:
         print(f"col64: {len(OUTPUTS)} netlists match the script")
-
 
 if __name__ == "__main__":
     main(sys.argv[1:])
