@@ -15,6 +15,7 @@ PITCH_UM = 40
 WIRE_FF_PER_UM = 0.1
 COLUMN_FF = round(SITES * PITCH_UM * WIRE_FF_PER_UM)
 
+
 def generated(source=""):
     return f"* Written by cells/col64.py{source}; edit the script, not this file."
 
@@ -22,15 +23,18 @@ SLICE = re.compile(r"^x[ijtd]0[np] ")
 REFERENCE = re.compile(r"^x[ijtd]r[np] ")
 PAIR = re.compile(r"^x[ab]\d ")
 
+
 def core_lines():
     with open(os.path.join(ROOT, "cells", "core.spice")) as handle:
         return [line.rstrip("\n") for line in handle]
+
 
 def pick(lines, pattern):
     found = [line for line in lines if pattern.match(line)]
     if not found:
         raise SystemExit(f"col64: cells/core.spice has no line like {pattern.pattern}")
     return found
+
 
 def slice_lines(template, site):
     """The core's slice 0 for another site: its devices and nets renumbered."""
@@ -41,6 +45,7 @@ def slice_lines(template, site):
         tokens[1:5] = [re.sub(r"^(o|sel|selb|selp)0$", rf"\g<1>{site}", token) for token in tokens[1:5]]
         renamed.append(" ".join(tokens))
     return renamed
+
 
 def column():
     lines = core_lines()
@@ -70,6 +75,7 @@ def column():
     text += [f"* wire loads: mo and mr run the column, {SITES} sites at {PITCH_UM} um, {WIRE_FF_PER_UM} fF/um",
              f"cwmo mo VSS {COLUMN_FF}f", f"cwmr mr VSS {COLUMN_FF}f", ".ends"]
     return "\n".join(text) + "\n"
+
 
 def top(probed=False):
     electrodes = " ".join(f"e{k}" for k in range(SITES))
@@ -103,6 +109,7 @@ def top(probed=False):
     text += [".ends"]
     return "\n".join(text) + "\n"
 
+
 def rig(dut="apus_col64", probes=""):
     text = ["* col_rig", generated(),
             "* The column as a user connects it: an electrode model on every site, the bath through its reference",
@@ -125,6 +132,7 @@ def rig(dut="apus_col64", probes=""):
              "cload out 0 {cload}"]
     return "\n".join(text) + "\n"
 
+
 def steady():
     text = ["* col_steady", generated(),
             "* One site selected and enabled (parameter selected) on a steady supply, every other site disabled,",
@@ -135,6 +143,7 @@ def steady():
     text += ["vdsettle dsettle 0 {settle_on * vdd}", "vdgate_reset dgate_reset 0 0"]
     return "\n".join(text) + "\n"
 
+
 def startup_pins():
     text = ["* col_startup_pins", generated(),
             "* Pins for the start-up run: site 3 selected and enabled, its pins and settle rising with the supply",
@@ -143,6 +152,7 @@ def startup_pins():
     text += [f"vden{k} den{k} {'VDD' if k == 3 else 0} 0" for k in range(SITES)]
     text += ["vdsettle dsettle VDD 0"]
     return "\n".join(text) + "\n"
+
 
 def probed():
     """The top with gn split at the input pair, in its rig, for the loop bench's probe."""
@@ -154,6 +164,7 @@ def probed():
             "* lnaside, the supply and the pin drivers."]
     return "\n".join(text + cell + [""] + fixture) + "\n"
 
+
 OUTPUTS = {
     "cells/column.spice": column,
     "cells/apus_col64.spice": top,
@@ -162,6 +173,7 @@ OUTPUTS = {
     "benches/col_startup_pins.spice": startup_pins,
     "benches/col_probed.spice": probed,
 }
+
 
 def main(arguments):
     check = arguments == ["--check"]
@@ -183,6 +195,7 @@ def main(arguments):
         raise SystemExit(f"col64: out of date, run python3 cells/col64.py: {', '.join(stale)}")
     if check:
         print(f"col64: {len(OUTPUTS)} netlists match the script")
+
 
 if __name__ == "__main__":
     main(sys.argv[1:])
