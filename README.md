@@ -28,7 +28,7 @@ supply or the bias reaches both LNA inputs alike and is rejected.
 | e0 to e7 | analog in | electrode plates, each the gate of its site's follower |
 | bath | analog in | bath (reference electrode), the bottom of the reference site's 2.57 pF |
 | sel0 to sel7 | digital in | one-hot site select, break before make |
-| settle | digital in | high at power-up and through each site change, at least 6 us after the make |
+| settle | digital in | high at power-up and through each site change, 10 us after the make (the controller's SETTLE of 100 cycles) |
 | gate_reset | digital in | closes every site gate's switch to VSS, high through the start-up hold and from each break until 2 us before settle falls |
 | out | analog out | channel output, resting at vcm, at most 1 pF of load |
 | vcm | analog out | output common mode (about 1.1 V) |
