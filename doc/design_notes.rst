@@ -124,7 +124,7 @@ project). The leakage figure is the switch's off current over the pseudo-resisto
 **No switch to VSS met the leakage target of a tenth.** Three attempts were made, each at tt, ss_cold and
 ff_hot.
 
-1. nfet_01v8, w=0.42, l from 0.5 to 8: 280 to 77 at tt, 253 to 82 at ss_cold and 61 to 15 at ff_hot. Its
+1. nfet_01v8, w=0.42, l from 0.5 to 8: 281 to 77.5 at tt, 255 to 82.6 at ss_cold and 60.1 to 14.9 at ff_hot. Its
    drain junction alone, taken as half of a device with both diffusions on the gate, carried 2.1 times
    the pseudo-resistor's current at tt.
 2. nfet_g5v0d10v5, w=0.42, l from 4 to 20: 2.42 to 0.40 at tt, 1.93 to 1.45 at ss_cold and 2.26 to 0.58 at
@@ -132,6 +132,10 @@ ff_hot.
    to l=8, and the junction beyond. With gmin 1e-18 the floor at l=20 is 0.30, 0.18 and 0.57.
 3. Two nfet_g5v0d10v5 in series, l=8 each: 0.57 at tt, against 0.64 for one. The first device's drain
    junction stays on the gate, so stacking removes only part of the channel current.
+
+Each attempt has a record with its deck, command and figures at the three corners in
+``doc/reset_leakage/`` (``attempt1.rst`` to ``attempt3.rst``). The decks there were rerun for the records,
+and attempt 1's figures above are theirs. The row carries the three records as ``out_of_reach``.
 
 Cause: the switch must return the gate to VSS, so it is an nfet whose drain diffusion sits on the gate in
 the p-substrate. The pseudo-resistor's own junction on the gate is p+ in an n-well that floats at half the
