@@ -7,7 +7,7 @@ plan carries every fix. The last column names the bench or run that covers the c
 that bench does not exist yet. Rows C1 to C5 come from a later review of the plan's gate reset, scan and
 column sections, made the same way with the built channel at hand. C1 and C2 were confirmed on the channel
 with the core extracted before the gate reset was added. D1 comes from a review of the column's enables and
-the drawn blocks.
+the drawn blocks, and D2 and D3 from the same review.
 
 .. list-table::
    :header-rows: 1
@@ -128,13 +128,18 @@ the drawn blocks.
      - Serious
      - A disabled site keeps a trickle of a quarter of its current, so its source moves about 0.07 V, and
        the column's decks stop if a disabled output is more than 0.1 V below mo.
-     - Not yet covered: the 64-site column is not built.
+     - Every column deck checks the sites' outputs against mo at its operating point and stops with an
+       error over 0.1 V. ``trickle_fall`` holds the largest fall at every corner (``idd``), ``xtalk_1k``
+       drives all 63 disabled sites in phase (``xtalk``), both in ``signoff/apus_col64.toml``. The planted
+       fault ``trickle_off`` draws the trickle device off and must fail ``trickle_fall``
    * - C4
      - A column site enabled only one visit in 32 has its gate pulled toward VSS on average by its
        pseudo-resistor, so at its visit the gate sits near k times its source's fall (k up to 0.33).
      - Serious
      - The trickle current, and the gate reset at every make.
-     - Not yet covered: the 64-site column is not built.
+     - The column's ``channel`` bench at every corner (``select_gate``): the controller in ``d_cosim``
+       enables site 5 at its break after 1 ms on its trickle, and the gate is read 100 us after the make.
+       The column's ``startup`` reads all 65 gates after the start-up hold (``startup_gate``)
    * - C5
      - WAIT assumed a linear filter. After a visit that drove the output to a rail, the filter's integrators
        slew back at their tail current, about 3 mV/us at ss_cold, and still hold about 16 mV when a 200 us
@@ -152,3 +157,19 @@ the drawn blocks.
      - Serious
      - No switch returns the integrators to vcm. WAIT covers a rail-driven visit.
      - ``scan`` at every corner, as for C5, on the eight-site channel. Not yet covered on the column
+   * - D2
+     - The controller widened to 64 selects and enables synthesizes to 4,160 to 6,002 um^2, 65 to 94 % of
+       the 8-site flow's 80 x 80 um core against its 0.60 placement density, so placement would fail.
+     - Minor
+     - SITES = 64 goes through the flow as a run of its own (``flow/config64.mk``), on a 166 x 166 um die
+       with a 146 x 146 um core, 41 % used after synthesis. The 8-site run is unchanged.
+     - ``flow64`` in ``signoff/apus_col64.toml`` (``flow_violations``, ``flow_setup_slack``,
+       ``flow_hold_slack``), and ``ctrl64`` (``ctrl_bench``, ``ctrl_reset``) at SITES = 64
+   * - D3
+     - With a trickle of a tenth, an unselected, disabled site whose electrode stepped by -0.3 V sits about
+       0.43 V below mo at ff_hot. The off gate's drain on mo then conducts into that site's n-well and
+       couples it in at -64 to -53 dB against the -60 dB limit.
+     - Minor
+     - A trickle of a quarter (about 1 uA), and the decks' guard at 0.1 V.
+     - ``xtalk_step`` at every corner (``xtalk_step`` row): the site's source steps by -0.3 V in a transient
+       and its 1 kHz tone is fitted at the output against the selected site's gain
