@@ -44,6 +44,9 @@ apins [~settle_n ~gate_reset_n sel63_d sel62_d sel61_d sel60_d sel59_d sel58_d s
 + den10 den9 den8 den7 den6 den5 den4 den3 den2 den1 den0 ] pin_driver
 .model pin_driver dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
+* solve with KLU, about four times faster than the default solver on the column
+.option klu
+
 .control
 * a 100 uV, 1 kHz tone on site 5 and a 1 mVpp, 1.3 kHz tone on site 4, both from 1.2 ms
 alter @vs5[sin] = [ 0 100u 1k 1.2m ]

@@ -4,6 +4,9 @@ apus_col64 idd: supply current, idle with one site selected, from a transient
 .include benches/col_rig.spice
 .include benches/col_steady.spice
 
+* solve with KLU, about four times faster than the default solver on the column
+.option klu
+
 .control
 * check the operating point
 op

@@ -7,6 +7,9 @@ apus_col64 loop: LNA loop with the column's mo, opened at the inverting input by
 vprobe pair lnaside dc 0 ac 0
 iprobe 0 lnaside dc 0 ac 0
 
+* solve with KLU, about four times faster than the default solver on the column
+.option klu
+
 .control
 * check the operating point
 op

@@ -12,6 +12,9 @@ vdd VDD 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 .param hold_end={ramp + 120u}
 vdgate_reset dgate_reset 0 dc 0 pwl(0 0 {ramp} {vdd} {hold_end} {vdd} {hold_end + 1n} 0)
 
+* solve with KLU, about four times faster than the default solver on the column
+.option klu
+
 .control
 * take each gate's rest from the operating point on the steady supply
 op

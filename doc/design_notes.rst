@@ -290,3 +290,23 @@ the default 1e-12 moved the gain by under 0.002 dB, f_high by under 0.03 %, and 
 0.01 uVrms, while f_low moved from 0.83 to 0.014 Hz (tt) and from 2.4 to 1.5 Hz (ff_hot), because gmin
 sits beside the pseudo-resistors (``ac`` and ``noise`` decks with the corner header and ``.option gmin``,
 run once outside CI). The committed decks keep the default gmin.
+
+Column
+------
+
+Figures in this section come from ``signoff sim signoff/apus_col64.toml`` with the bench and corner named,
+every cell from its schematic.
+
+**The first column deck found every node at 0 V.** The bias, the sites and the LNA sat at 1e-18 V with VDD at
+1.8 V and no current drawn, and the decks' common-mode checks passed, since gp, gn, x and vcm all sat at 0
+V. Cause: ngspice 45 turns a node whose name matches a ``.param`` into that parameter once the node stands
+99 or more places into a subcircuit or instance line. signoff defines ``vdd``, so VDD at the end of the
+199-port ``apus_col64`` and the 138-port ``column`` became a node of its own, ``{vdd}``, and nothing inside
+the cells was powered. A two-resistor subcircuit shows it: VDD as its 99th port leaves it unpowered, as its
+98th it works. Fix: the supplies lead the port lists of ``column`` and ``apus_col64``, and every column deck
+stops with an error if vcm is below 0.5 V.
+
+**The column's transient decks took over 11 minutes a corner with the default solver** (``channel`` at tt,
+12 ms of about 1,500 transistors). Fix: the column's decks solve with KLU (``.option klu``), which ran the
+``xtalk_step`` deck in 22.5 s against 82 s and gave the same operating point and the same ``ac`` figures to
+the last printed digit. ``noise`` keeps the default solver, because KLU breaks ``.noise``.
