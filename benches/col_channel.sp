@@ -11,7 +11,7 @@ arst [rst] [rst_n] reset_in
 
 * controller in Icarus, SITES = 64
 * Pins are ordered and delayed as in the channel bench: settle and gate_reset inverted, then the selects
-* and the enables, each vector from its top bit, 3 us after their Icarus time.
+* and the enables from the top bit down, 3 us after their Icarus time.
 actrl [rst_n] [settle_n gate_reset_n sel63_d sel62_d sel61_d sel60_d sel59_d sel58_d sel57_d sel56_d sel55_d 
 + sel54_d sel53_d sel52_d sel51_d sel50_d sel49_d sel48_d sel47_d sel46_d sel45_d sel44_d sel43_d sel42_d 
 + sel41_d sel40_d sel39_d sel38_d sel37_d sel36_d sel35_d sel34_d sel33_d sel32_d sel31_d sel30_d sel29_d 

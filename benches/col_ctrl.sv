@@ -7,8 +7,12 @@ module col_ctrl #(
     parameter logic [5:0] SECOND_SITE = 6'd5,
     parameter int SECOND_REQUEST_US = 1000
 ) (
-    input  logic         rst_n,
-    output logic [129:0] pins
+    input  logic        rst_n,
+    output logic [1:0]  controls,
+    output logic [31:0] selects_upper,
+    output logic [31:0] selects_lower,
+    output logic [31:0] enables_upper,
+    output logic [31:0] enables_lower
 );
 
     logic        clk = 1'b0;
@@ -39,7 +43,13 @@ module col_ctrl #(
     );
 
     // drive the pins, settle and gate_reset inverted as in the channel's wrapper
-    assign pins = {~settle, ~gate_reset, sel, en};
+    // d_cosim's Icarus bridge carries at most 32 bits a port, and a wider port stalls the run, so the 130
+    // pins leave on five ports. They reach the deck's vector in port order, each from its top bit.
+    assign controls = {~settle, ~gate_reset};
+    assign selects_upper = sel[63:32];
+    assign selects_lower = sel[31:0];
+    assign enables_upper = en[63:32];
+    assign enables_lower = en[31:0];
 
     // pulse go for one cycle once the controller takes requests
     task automatic request(input logic [5:0] site);

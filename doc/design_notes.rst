@@ -310,3 +310,11 @@ stops with an error if vcm is below 0.5 V.
 12 ms of about 1,500 transistors). Fix: the column's decks solve with KLU (``.option klu``), which ran the
 ``xtalk_step`` deck in 22.5 s against 82 s and gave the same operating point and the same ``ac`` figures to
 the last printed digit. ``noise`` keeps the default solver, because KLU breaks ``.noise``.
+
+**The column's channel deck stalled in its first millisecond.** With the controller's 130 pins on one
+output port of the d_cosim wrapper, ngspice ran for minutes without reaching 1 ms, and a deck holding only the
+controller and its pin drivers did the same. Cause: d_cosim's Icarus bridge carries at most 32 bits a port. A
+probe module showed each port's low 32 bits arriving and the rest lost, and a port of 66 bits or more stalled
+the run, while 64 bits on two ports ran 1 ms in 0.07 s. Fix: the column's wrapper (``benches/col_ctrl.sv``)
+sends its pins on five ports of at most 32 bits, which reach the deck's vector in port order, each from its
+top bit.
