@@ -14,8 +14,17 @@ xn24 pb nb sr VSS sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.
 xn25 pb nb sr VSS sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xn26 pb nb sr VSS sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xn27 pb nb sr VSS sky130_fd_pr__nfet_01v8 w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xp1 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ long l, the two drains differ by up to 0.7 V
-xp2 nb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xp1
+* xp1, xp2 and their copies are each two w=4 l=8 pfets in series, twice in parallel. Four times the area halves
+* their share of the f_high spread, which xp1 and xpf dominate through vbf. A single w=8 l=16 device falls in
+* another model bin and moved f_high by -0.9 % at ss_cold and +1.3 % at ff_hot, so keep the w=4 l=8 bin.
+xp1a2 pb pb p1a VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ long l, the two drains differ by up to 0.7 V
+xp1a1 p1a pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp1b2 pb pb p1b VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp1b1 p1b pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp2a2 nb pb p2a VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xp1
+xp2a1 p2a pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp2b2 nb pb p2b VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp2b1 p2b pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrb0 sr rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=134 $ 268 um in all for 0.25 uA at tt
 xrb1 rb1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=134
 
@@ -29,18 +38,29 @@ xsense su nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=
 xstart pb su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long and narrow, to leak only fA to pA once su is low
 
 * lpf tail bias
-xpf vbf pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xp1
-* five copies of the lpf tail device, so each tail carries a fifth of the loop current
-xnf0 vbf vbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnf1 vbf vbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnf2 vbf vbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnf3 vbf vbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnf4 vbf vbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpfa2 vbf pb pfa VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xp1
+xpfa1 pfa pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpfb2 vbf pb pfb VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpfb1 pfb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* five copies of the lpf tail unit, two w=2 l=20 in series, so each unit carries a fifth of the loop current
+xnf0b vbf vbf nf0 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnf0a nf0 vbf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnf1b vbf vbf nf1 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnf1a nf1 vbf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnf2b vbf vbf nf2 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnf2a nf2 vbf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnf3b vbf vbf nf3 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnf3a nf3 vbf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnf4b vbf vbf nf4 VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnf4a nf4 vbf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Vgs over R
 * The pfet lines and the common modes take Vgs of xc1 over a poly resistor instead of the PTAT current,
 * which would move them by -19 % at ss_cold and +31 % at ff_hot. Vgs over R moves only about 6 %.
-xpc y pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xp1
+xpca2 y pb pca VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xp1
+xpca1 pca pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpcb2 y pb pcb VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpcb1 pcb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xc1 y x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.56 V of Vgs at 0.25 uA, tt
 xc2 ps y x VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ follower, 1 uA into the resistor
 xrc0 x rc1 VSS sky130_fd_pr__res_high_po w=0.35 l=112.5 $ 562 um in all for 1 uA at tt
@@ -109,6 +129,6 @@ xdvbo vbo vbo VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=4 as=2.175 ad=2.175 ps=15.
 cwvb vb VSS 40f
 cwvbt vbt VSS 20f
 cwvbo vbo VSS 20f
-cwvbf vbf VSS 20f
+cwvbf vbf VSS 30f $ raised from 20 fF, the tail units are stacks of four times the area
 cwvcm vcm VSS 20f
 .ends
