@@ -8,15 +8,24 @@ apus-mux bias loop: the Vgs-over-R follower loop of the bias, opened at the gate
 .subckt bias_load vb vbt vbo vbf vcm_lna vcm settle VDD VSS
 
 * current sources of the eight sites and the reference site, and the channel's wire on vb
-xs0 VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xs1 VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xs2 VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xs3 VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xs4 VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xs5 VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xs6 VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xs7 VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xsr VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=16 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xs0t VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xs0s VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=16 as=4.35 ad=4.35 ps=30.58 pd=30.58
+xs1t VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xs1s VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=16 as=4.35 ad=4.35 ps=30.58 pd=30.58
+xs2t VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xs2s VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=16 as=4.35 ad=4.35 ps=30.58 pd=30.58
+xs3t VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xs3s VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=16 as=4.35 ad=4.35 ps=30.58 pd=30.58
+xs4t VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xs4s VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=16 as=4.35 ad=4.35 ps=30.58 pd=30.58
+xs5t VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xs5s VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=16 as=4.35 ad=4.35 ps=30.58 pd=30.58
+xs6t VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xs6s VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=16 as=4.35 ad=4.35 ps=30.58 pd=30.58
+xs7t VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xs7s VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=16 as=4.35 ad=4.35 ps=30.58 pd=30.58
+xsrt VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=16 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xsrs VSS vb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=16 as=4.35 ad=4.35 ps=30.58 pd=30.58
 cwvb vb VSS 80f
 
 * LNA tail and second-stage load
@@ -26,10 +35,14 @@ xl1 VSS vbo VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=2
 xl2 VSS vbo VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * filter tails
-xt1a VDD vbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xt1b VDD vbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xt2a VDD vbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xt2b VDD vbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xt1a2 VDD vbf t1a VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xt1a1 t1a vbf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xt1b2 VDD vbf t1b VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xt1b1 t1b vbf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xt2a2 VDD vbf t2a VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xt2a1 t2a vbf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xt2b2 VDD vbf t2b VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xt2b1 t2b vbf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * LNA input on vcm_lna: gp with C1 and C2, its pseudo-resistor, both settle switches, the deep n-well
 * The far plates of C1 sit on the reference site's output, which is low impedance, so they go to VSS.
