@@ -45,50 +45,51 @@ is given, with the range over the three corners.
 |---|---|---|---|---|
 | gain at 1 kHz, whole channel in transient | `channel` | 38 to 42 dB | 40.49 dB (ff_hot) | 40.22 to 40.49 |
 | gain from the electrode source at 1 kHz | `ac` | 38 to 42 dB | 40.49 dB (ff_hot) | 40.22 to 40.49 |
-| upper -3 dB frequency | `ac` | 8 to 13 kHz | 9.02 kHz (ss_cold) | 9.02 to 11.37 |
-| lower -3 dB frequency | `ac` | at most 150 Hz | 2.4 Hz (ff_hot) | 0.71 to 2.4 |
-| noise at the site gate, 300 Hz to 5 kHz | `noise` | at most 8 uVrms | 5.29 uVrms (ff_hot) | 4.75 to 5.29 |
-| noise at the site gate, 1 to 300 Hz (stretch) | `noise` | at most 12 uVrms | 6.01 uVrms (ff_hot) | 5.45 to 6.01 |
-| supply rejection at 1 kHz | `psrr` | at least 40 dB (stretch 55) | 66.6 dB (ss_cold) | 66.6 to 86.1 |
-| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 81.3 dB | 81.3 to 95.1 |
-| crosstalk from an unselected site at 1 kHz | `xtalk` | at most -60 dB | -118.5 dB (tt) | -118.6 to -118.5 |
-| supply current at tt | `idd` | at most 170 uA | 65.2 uA | |
-| LNA phase margin, lower of settle low and high | `loop` | at least 60 degrees | 93.4 degrees (ff_hot) | 93.4 to 94.9 |
-| LNA phase margin with settle high | `loop` | at least 60 degrees | 93.4 degrees (ff_hot) | 93.4 to 96.1 |
+| upper -3 dB frequency | `ac` | 8 to 13 kHz | 9.15 kHz (ss_cold) | 9.15 to 11.56 |
+| upper -3 dB frequency, 30 mismatch samples at ss_cold and at ff_hot | `ac` | 8 to 13 kHz | 8.85 kHz (ss_cold) | 8.85 to 12.11 |
+| lower -3 dB frequency | `ac` | at most 150 Hz | 2.4 Hz (ff_hot) | 0.72 to 2.4 |
+| noise at the site gate, 300 Hz to 5 kHz | `noise` | at most 8 uVrms | 5.28 uVrms (ff_hot) | 4.74 to 5.28 |
+| noise at the site gate, 1 to 300 Hz (stretch) | `noise` | at most 12 uVrms | 6.00 uVrms (ff_hot) | 5.44 to 6.00 |
+| supply rejection at 1 kHz | `psrr` | at least 40 dB (stretch 55) | 66.8 dB (ss_cold) | 66.8 to 85.8 |
+| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 80.2 dB | 80.2 to 100.7 |
+| crosstalk from an unselected site at 1 kHz | `xtalk` | at most -60 dB | -118.7 dB (tt) | -118.8 to -118.7 |
+| supply current at tt | `idd` | at most 170 uA | 66.0 uA | |
+| LNA phase margin, lower of settle low and high | `loop` | at least 60 degrees | 93.2 degrees (ff_hot) | 93.2 to 94.8 |
+| LNA phase margin with settle high | `loop` | at least 60 degrees | 93.2 degrees (ff_hot) | 93.2 to 95.8 |
 | phase margin of the bias's Vgs-over-R loop | `bias_loop` | at least 60 degrees | 89.1 degrees (ff_hot) | 89.1 to 89.7 |
 | LPF capacitors' gate voltage above threshold | `lpf` | at least 0.4 V | 0.57 V (ff_hot) | 0.57 to 0.59 |
-| bias start-up from a 10 us supply ramp | `startup` | at most 100 us | 11.0 us (ss_cold) | 8.0 to 11.0 |
+| bias start-up from a 10 us supply ramp | `startup` | at most 100 us | 13.8 us (ss_cold) | 11.0 to 13.8 |
 | site gates' offset from rest after the start-up hold | `startup` | at most 10 mV | 3.45 mV (ff_hot) | 2.14 to 3.45 |
 | gate's offset 100 us after a re-request that follows a 0.3 V step, either sign | `regain` | at most 10 mV | 3.05 mV (ff_hot) | 2.13 to 3.05 |
-| gate's offset 100 us after the first make after power-up | `regain` | at most 10 mV | 3.04 mV (ff_hot) | 2.00 to 3.04 |
+| gate's offset 100 us after the first make after power-up | `regain` | at most 10 mV | 3.05 mV (ff_hot) | 2.01 to 3.05 |
 | gain at 1 kHz after the step and the re-request | `regain` | 38 to 42 dB | 40.49 dB (ff_hot) | 40.22 to 40.49 |
-| supply rejection at 1 kHz after the step and the re-request | `regain` | at least 40 dB | 66.6 dB (ss_cold) | 66.6 to 86.1 |
+| supply rejection at 1 kHz after the step and the re-request | `regain` | at least 40 dB | 66.8 dB (ss_cold) | 66.8 to 85.8 |
 | capacitance that the gate reset switch adds to a gate | `gate_leak` | at most 20 fF | 1.29 fF (ff_hot) | 0.52 to 1.29 |
-| gate reset switch's off current over the pseudo-resistor's, at 10 mV (pending, unmet) | `gate_leak` | at most 0.1 | 1.52 (ss_cold) | 0.64 to 1.52 |
-| model minus transistor noise, 300 Hz to 5 kHz | `model` | -1 to 1 dB at tt | -0.006 dB (tt) | |
+| gate reset switch's off current over the pseudo-resistor's, at 10 mV (pending, unmet, out of reach) | `gate_leak` | at most 0.1 | 1.52 (ss_cold) | 0.64 to 1.52 |
+| model minus transistor noise, 300 Hz to 5 kHz | `model` | -1 to 1 dB at tt | -0.005 dB (tt) | |
 | scan of eight sites, each visit's own tone from its electrode source to out, farthest from 40 dB | `scan` | 38 to 42 dB | 40.48 dB (ff_hot) | 40.21 to 40.48 |
-| scan, largest other site's tone in any record window, against that window's own | `scan` | at most -60 dB | -84.18 dB (ff_hot) | -87.85 to -84.18 |
+| scan, largest other site's tone in any record window, against that window's own | `scan` | at most -60 dB | -83.35 dB (ff_hot) | -90.90 to -83.35 |
 | controller testbench, failed checks | `ctrl` | 0 | 0 | |
 | controller outputs unknown after reset | `ctrl` | 0 | 0 | |
 | controller routing violations | `flow` | 0 | 0 | |
-| controller setup slack, worse of slow and fast, 5 % derate | `flow` | at least 0 ns | 57.6 ns (slow) | |
-| controller hold slack, worse of slow and fast, 5 % derate | `flow` | at least 0 ns | 0.239 ns (fast) | |
+| controller setup slack, worse of slow and fast, 5 % derate | `flow` | at least 0 ns | 57.3 ns (slow) | |
+| controller hold slack, worse of slow and fast, 5 % derate | `flow` | at least 0 ns | 0.241 ns (fast) | |
 
 The core alone is judged by `signoff run signoff/core.toml`: zero DRC errors in KLayout's and Magic's decks,
 an LVS match in netgen, and the selected gate's on-resistance from 1.0 to 1.2 V of signal level, at most
 1.4 kOhm, which is 1.10 kOhm at ss_cold and 0.59 to 1.10 kOhm over the corners (`core_ron`, extracted).
 
 The same runs print figures that no row judges. The electrode-referred noise from 300 Hz to 5 kHz, with the
-electrolyte's noise, is 5.65 to 6.29 uVrms. The LNA output is -3.04 to -1.18 mV from vcm_lna 10 us after settle
-falls (`channel`). In the `channel` record, site 4's 1.3 kHz tone reaches the output at -116.6 to -116.2 dB
+electrolyte's noise, is 5.63 to 6.29 uVrms. The LNA output is -1.95 to -1.10 mV from vcm_lna 10 us after settle
+falls (`channel`). In the `channel` record, site 4's 1.3 kHz tone reaches the output at -119.2 to -116.4 dB
 relative to the selected site's gain while site 5 is selected (`other_db`). It is fitted from 3.5 to 12 ms
 together with the selected tone, that tone's second and third harmonics, and a quadratic baseline that takes
 up the output's drift after settle, and it agrees with the `xtalk` bench's -118.5 dB at 1 kHz once scaled to
 1.3 kHz (+2.3 dB for a capacitive path). With a 1 ms supply ramp the bias is within 5 % after 628 to 790 us,
 while the ramp itself takes 1 ms (`startup`). The LNA crosses over at 45.5 to 51.0 kHz with settle low and
 at 6.7 to 8.6 MHz with settle high (`loop`). The bias's follower loop crosses over at 1.13 to 1.79 MHz with
-44 to 45 dB of gain margin (`bias_loop`). The filter alone has f0 of 9.29 to 11.73 kHz and Q of 0.706 to
-0.710 (`lpf`, with the bias cell). The distortion of a 1 kHz tone reaches 1 % at 3.35 to 4.01 mV peak at the
+44 to 45 dB of gain margin (`bias_loop`). The filter alone has f0 of 9.48 to 11.86 kHz and Q of 0.704 to
+0.715 (`lpf`, with the bias cell). The distortion of a 1 kHz tone reaches 1 % at 3.35 to 4.01 mV peak at the
 electrode source (`linearity`). After a 0.3 V electrode step, with no request, the site gate comes back within 1 mV in 5.4
 to 9.9 s on transistors with ngspice's default gmin, and the model's curve agrees within 0.29 mV (`overload`).
 The times were 11.8 to 29.5 s before the gate reset switch was added. Its drain junction carries another
