@@ -98,6 +98,88 @@ The times were 11.8 to 29.5 s before the gate reset switch was added. Its drain 
 The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum. The crossings
 of the corners, run once outside CI, are in `doc/crossings.rst`.
 
+## 64-site column
+
+`apus_col64` reads 64 sites through the one channel, in select mode. It reuses `site`, `lna`, `lpf` and
+`bias`, and a `column` cell takes the core's role: 64 gate slices onto mo, the core's own slice repeated,
+the always-on reference gate on mr with 63 off gates beside it, and the LNA's input pair. The off gates on
+mr are the unselected slices as mo sees them, from oref, so mo and mr carry the same junctions, overlaps and
+leakage towards both supplies. The cell stays a schematic, with estimated wire loads: mo, mr, vb and
+gate_reset run the column at a 40 um site pitch and 0.1 fF/um (256 fF), and select and enable line k runs k
+pitches from the column's end. `cells/col64.py` writes `cells/column.spice`, `cells/apus_col64.spice` and the
+column's rig files in `benches/` from `cells/core.spice`. Edit the script and run `python3 cells/col64.py`,
+never the netlists, and `python3 cells/col64.py --check` tells you whether they are up to date.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, first in the port list |
+| e0 to e63 | analog in | electrode plates |
+| bath | analog in | bath, the bottom of the reference site's 2.57 pF |
+| sel0 to sel63 | digital in | one-hot site select, break before make |
+| en0 to en63 | digital in | site enables, from `apus_ctrl`'s `en` |
+| settle, gate_reset | digital in | as on the channel |
+| out | analog out | channel output, resting at vcm, at most 1 pF of load |
+| vcm | analog out | output common mode |
+
+The supplies lead the port lists of `column` and `apus_col64`. ngspice 45 turns a node named like a `.param`
+into that parameter once it stands 99 or more places into a subcircuit line, and every deck defines `vdd`, so
+VDD at the end of the 199 ports left the cells unpowered (`doc/design_notes.rst`, "Column").
+
+Biasing all 65 sites would take 260 uA. Each site therefore has an enable: `en` low leaves only a quarter of
+its current source on, 1 uA, so a disabled site's output stays within 0.1 V of its enabled level. A site
+switched fully off would let its output fall far enough below mo to forward-bias the off gate's drain into
+that site's n-well. The controller enables the selected site, and while scanning also the next one, so the
+column draws 104.1 uA at tt against the channel's 66.0 uA, with the reference site, one selected site and 63
+on their trickle. `apus_mux` ties every `en` high. Every column deck checks at its operating point that no
+site's output sits more than 0.1 V below mo and stops with an error otherwise. It also stops if vcm is below
+0.5 V, the sign of an unpowered cell.
+
+The column is judged by `signoff run signoff/apus_col64.toml` (kind models), with the channel's three corners
+copied exactly and its own rows held to the channel's limits. Every figure below comes from that run, every
+cell from its schematic, with the 64-site controller (`apus_ctrl` with SITES = 64) in `d_cosim` for
+`channel`.
+
+| figure | bench | limit | worst (corner) | range |
+|---|---|---|---|---|
+| gain at 1 kHz, whole column in transient, at tt | `channel` | 38 to 42 dB | 40.39 dB (tt) | |
+| gain at 1 kHz, whole column in transient | `channel` | 38 to 42 dB | 40.50 dB (ff_hot) | 40.22 to 40.50 |
+| gain from the electrode source at 1 kHz | `ac` | 38 to 42 dB | 40.49 dB (ff_hot) | 40.22 to 40.49 |
+| upper -3 dB frequency | `ac` | 8 to 13 kHz | 9.15 kHz (ss_cold) | 9.15 to 11.56 |
+| upper -3 dB frequency, 30 mismatch samples at ss_cold and at ff_hot | `ac` | 8 to 13 kHz | 8.80 kHz (ss_cold) | 8.80 to 11.81 |
+| lower -3 dB frequency | `ac` | at most 150 Hz | 2.4 Hz (ff_hot) | 0.72 to 2.4 |
+| noise at the site gate, 300 Hz to 5 kHz | `noise` | at most 8 uVrms | 5.27 uVrms (ff_hot) | 4.73 to 5.27 |
+| model minus transistor noise, 300 Hz to 5 kHz | `model` | -1 to 1 dB at tt | 0.0004 dB (tt) | |
+| supply rejection at 1 kHz | `psrr` | at least 40 dB | 66.7 dB (ss_cold) | 66.7 to 77.9 |
+| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 76.6 dB | 76.6 to 78.5 |
+| crosstalk, all 63 unselected sites in phase at 1 mVpp, 1 kHz | `xtalk` | at most -60 dB | -85.1 dB (ff_hot) | -86.3 to -85.1 |
+| crosstalk from a disabled site whose electrode stepped by -0.3 V | `xtalk_step` | at most -60 dB | -88.1 dB (ff_hot) | -114.8 to -88.1 |
+| supply current at tt, one site selected | `idd` | at most 170 uA | 104.1 uA | |
+| largest fall of a site's output below mo | `idd` | at most 0.1 V | 0.076 V (tt) | 0.069 to 0.076 |
+| gates' offset from rest after the start-up hold, all 65 | `startup` | at most 10 mV | 3.45 mV (ff_hot) | 2.14 to 3.45 |
+| offset of site 5's gate 100 us after its make, enabled at its break | `channel` | at most 10 mV | 3.05 mV (ff_hot) | 2.14 to 3.05 |
+| LNA phase margin with the column's mo, lower of settle low and high | `loop` | at least 60 degrees | 77.2 degrees (ff_hot) | 77.2 to 78.6 |
+| controller at SITES = 64, testbench failures and unknowns after reset | `ctrl64` | 0 | 0, 0 | |
+| controller at SITES = 64, routing violations | `flow64` | 0 | 0 | |
+| controller at SITES = 64, setup and hold slack, 5 % derate | `flow64` | at least 0 ns | 56.96 ns, 0.160 ns | |
+
+The column's `channel` bench runs 12 ms of the whole column: the controller selects site 4 after the
+start-up hold and site 5 at 1 ms, and a 100 uV, 1 kHz tone on site 5 is fitted from 3.5 to 12 ms, as in the
+channel's bench. Site 5 is disabled until its break, so the bench also reads its gate 100 us after the
+make, which the gate reset returns to within the switches' charge injection. In `xtalk_step` site 5's source
+steps by -0.3 V and then carries a 1 mVpp, 1 kHz tone. Its output then sits 0.27 to 0.36 V below mo, and
+the tone is fitted from 1 to 3 ms against the selected site's gain from the same operating point. The LNA
+keeps 94.8 to 95.1 degrees of phase margin with settle low. With settle high it has 77.2 to 78.6 degrees,
+against 93.2 to 95.8 on the channel, because mo carries about 1.3 pF.
+
+The column's decks solve with KLU (`.option klu`), which runs them about four times faster than the default
+solver, except `noise`, where KLU breaks `.noise`. The longest column bench is `channel`, about 75 s of one
+core a corner, and the whole configuration takes about 6.5 minutes on 8 cores. Two planted faults are
+listed. `tests/faults/enable_on_en.patch` drives the enable switch from `en` instead of its inverter, so
+the 63 disabled sites draw their whole current, and `signoff run` must see `idd` fail with it (283.7 uA at
+tt on a copy). `tests/faults/trickle_off.patch` draws the trickle device off. Every column deck then stops on
+its fall check, so no row gets a value, and signoff does not count that as the row failing. It stands in
+`signoff/pending`.
+
 ## Drawn core
 
 ![The drawn core](doc/core_layout.png)
