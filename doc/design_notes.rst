@@ -59,6 +59,23 @@ disagree with their tails. Fix: the ``lpf`` deck sets abstol=1e-15, reltol=1e-5 
 **A settle switch with its well on VDD, or an nfet on VSS, would bias a junction beside the TOhm
 pseudo-resistor at x.** Fix: a pfet_01v8_lvt switch with its n-well on vcm, so no junction at x is biased.
 
+**The upper corner spread with a sigma of 0.32 kHz over mismatch at ss_cold**, so the lowest of 300 fixed-seed
+samples of ``ac`` sat 0.7 Hz above the 8 kHz limit (8.00 to 10.15 kHz at ss_cold, 10.46 to 12.40 kHz at
+ff_hot, ``signoff sim`` of ``ac`` with ``--samples 300`` on a configuration outside the tree, core extracted).
+Cause: near Q = 0.707, f_high follows gm1/C1, and gm1 rests on the first OTA's tail current and mirror load.
+Switching off the mismatch of one group at a time (the kit's ``mult`` on copies of the cells) gave their
+shares of the variance: the first OTA's loads xp1a and xp1b 31.7 %, the bias's pb diode xp1 30.8 %, its vbf
+copy xpf 13.5 %, the first tail 11.8 %, xp2 5.2 %, and the vbf diodes and the multiplier's nfets 3 % each.
+The second OTA, the pairs and the MOS capacitors carry none of it. Fix: about four times the area on each
+of those devices. The loads went from w=2 l=8 to w=5 l=20, each tail and vbf unit became two w=2 l=20 in
+series, and xp1, xp2, xpf and xpc became four w=4 l=8 devices each, two in series, twice in parallel. A
+single w=8 l=16 device falls into another model bin and moved f_high by -0.9 % at ss_cold and +1.3 % at
+ff_hot, so the stacks keep the w=4 l=8 bin. The longer loads raised Q from 0.708 to 0.732, so the trim
+capacitor xc2e was removed. Sigma is now 0.154 kHz at ss_cold, and the worst of 300 samples sits at least
+5 % inside 8 to 13 kHz at every corner: 8.76 kHz at ss_cold, 9.82 to 10.61 kHz at tt and 11.93 kHz at
+ff_hot. The filter's MOS area grew by 288 um^2 and the bias's by 684 um^2, with the same current. The bias
+starts up 2 to 3 us later (13.8 us at ss_cold), because pb carries more gate area.
+
 Bias
 ----
 
