@@ -361,3 +361,91 @@ drives them, while VDD ramps. The copies ran with plain ngspice and signoff's ``
 ``python3 -m benches.scan_post`` read each record. The figures match the bench that starts from an operating
 point: gain 40.38, 40.21 and 40.48 dB (unchanged to 0.001 dB), largest other tone -87.98, -87.90 and
 -84.89 dB, and shortest wait 260, 310 and 200 us (tt, ss_cold, ff_hot).
+
+Filter after its resizing
+-------------------------
+
+The low-pass filter and the bias's pb mirror were resized to halve the mismatch spread of the upper corner
+(``doc/design_notes.rst``, "Low-pass filter"). The channel's ``ac`` bench was run again at the crossings on
+the resized cells, with the core extracted: ``signoff sim signoff/apus_mux.toml ac`` with the ``--at``
+settings above, and for typical transistors with R and C high or low, plain ngspice on copies of the tt
+run.sp as described under "Gate reset and recovery". Every figure met its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - ss, 70 C, 1.62 V
+     - ff, 70 C, 1.62 V
+     - tt, R and C high
+     - tt, R and C low
+   * - upper -3 dB frequency, kHz (``ac``)
+     - 8.97
+     - 11.35
+     - 8.95
+     - 12.00
+   * - gain at 1 kHz, dB (``ac``)
+     - 40.21
+     - 40.48
+     - 40.21
+     - 40.55
+
+The lowest upper corner is now 8.95 kHz with R and C high at tt, 0.95 kHz above the 8 kHz limit. Over 300
+fixed-seed mismatch samples of ``ac`` (a configuration outside the tree), the upper corner reads 8.67 to
+9.29 kHz at ss, 70 C and 10.96 to 11.77 kHz at ff, 70 C, 1.62 V.
+
+Column
+------
+
+The column's ``ac``, ``psrr``, ``xtalk`` and ``startup`` benches were run once at the four crossings, every
+cell from its schematic: ``signoff sim signoff/apus_col64.toml BENCH --corner ss_cold --at temp=70`` and
+``--corner ff_hot --at vdd=1.62``, and for typical transistors with R and C high or low, plain ngspice on
+copies of the tt run.sp of ``signoff sim signoff/apus_col64.toml BENCH --corner tt`` with the high or low
+resistor and capacitor files, as above. Every run completed without an error line, every column deck's
+fall check passed, and every figure met its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - ss, 70 C, 1.62 V
+     - ff, 70 C, 1.62 V
+     - tt, R and C high
+     - tt, R and C low
+   * - gain at 1 kHz, dB (``ac``)
+     - 40.21
+     - 40.48
+     - 40.22
+     - 40.55
+   * - upper -3 dB frequency, kHz (``ac``)
+     - 8.97
+     - 11.35
+     - 8.95
+     - 12.00
+   * - lower -3 dB frequency, Hz (``ac``)
+     - 1.85
+     - 2.49
+     - 0.73
+     - 0.96
+   * - supply rejection at 1 kHz, dB (``psrr``)
+     - 69.0
+     - 72.0
+     - 70.1
+     - 71.7
+   * - crosstalk, 63 unselected sites in phase, dB (``xtalk``)
+     - -81.9
+     - -84.5
+     - -85.3
+     - -87.6
+   * - largest gate offset after the start-up hold, mV (``startup``)
+     - 2.28
+     - 2.69
+     - 2.58
+     - 2.93
+   * - largest fall of a site's output below mo, V (operating point of every deck)
+     - 0.083
+     - 0.071
+     - 0.076
+     - 0.076
+
+The largest fall, 0.083 V at ss, 70 C, leaves 17 mV to the decks' 0.1 V guard.
