@@ -198,8 +198,8 @@ and `signoff run signoff/core.toml` must see LVS fail with it.
 ## Using it
 
 `make test` is what CI runs: the project's own tests, the drawn core (`make layout`), the controller images
-for the channel, regain and scan runs (`make controllers`), then `signoff run` whole on every configuration in `signoff/`, then the list of open
-items in `signoff/pending`. `make sim` runs the main job, the `channel` bench at tt, and prints its figures.
+for the channel, regain, scan and column runs (`make controllers`), then `signoff run` whole on every configuration in `signoff/`, then the list of open
+items in `signoff/pending`. `make sim` builds the core and the controller images, runs the main job, the `channel` bench at tt, and prints its figures.
 `signoff sim signoff/apus_mux.toml BENCH --corner CORNER` runs one bench at one corner while you design.
 
 Some targets run outside CI. `make flow` takes the controller through the OpenROAD flow alone. `make plots`
@@ -220,17 +220,17 @@ every failure is on the pending list, and `SIGNOFF FAIL` means that something fa
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE file a cell: `site`, `core`, `lna`, `lpf`, `bias`, and the top `apus_mux`, which only connects them |
+| `cells/` | one SPICE file a cell: `site`, `core`, `lna`, `lpf`, `bias`, and the top `apus_mux`, which only connects them; `column` and the top `apus_col64`, written by `cells/col64.py` |
 | `layout/` | the Magic script that draws the core, and the script that makes its picture |
-| `benches/` | ngspice decks, the electrode model, the controller's wrappers for the channel, regain and scan runs, and the scripts that turn records into figures |
+| `benches/` | ngspice decks, the electrode model, the controller's wrappers for the channel, regain, scan and column runs, and the scripts that turn records into figures; the column's decks are `col_*` |
 | `measure.py` | the measurements shared by the benches' scripts, the model, the datasheet's curves and the tests |
 | `model/` | the Python model of the channel's noise and overload recovery, with its block decks in `model/decks/` |
 | `rtl/` | the select controller `apus_ctrl` |
 | `tb/` | the controller's testbench, reference model and reset test |
 | `flow/` | the controller's OpenROAD flow: configuration, constraints and the script that runs and times it |
-| `signoff/` | the channel's configuration with the locked limits, the core's configuration, and the pending list |
+| `signoff/` | the channel's configuration with the locked limits, the core's configuration, the column's configuration, and the pending list |
 | `tests/` | tests of the measurement, model and flow code, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet with its curves and their script, the design review, the design notes and the crossings |
+| `doc/` | the datasheet with its curves and their script, the design review, the design notes, the crossings, and the records of the gate reset switch's leakage attempts in `doc/reset_leakage/` |
 
 ## Noise model
 
@@ -278,6 +278,7 @@ returns the controller to its state after reset at any time, also in the middle 
 | busy | out | high while a request would be ignored |
 | valid | out | high through each record window of a scan visit, and low whenever scan is low |
 | site[2:0] | out | site of the visit or request under way, from its break on (clog2(SITES) bits) |
+| en[7:0] | out | site enables (SITES bits): low from reset through the start-up hold, then the selected site, and while scanning also the next one; the channel leaves it unconnected |
 
 | step | rising edge | sel | settle | gate_reset | busy |
 |---|---|---|---|---|---|
@@ -288,6 +289,12 @@ returns the controller to its state after reset at any time, also in the middle 
 | make | A + 1 | site of addr | high | high | high |
 | gate reset released | A + 1 + SETTLE - RELEASE | site of addr | high | low | high |
 | settle ends | A + 1 + SETTLE | site of addr | low | low | low |
+
+`en` holds only the selected site in select mode, from the break of its request (A) on, so a site is enabled
+at its break and the gate reset and settle of its make cover its bias's rise. While scanning, a visit
+enables its own site and the next one in the scan order (site SITES - 1 is followed by site 0), from its
+break to its last cycle, so every site is fully biased for a whole visit before its own. When scan falls,
+only the last visit's site stays enabled. Every en is low from reset through the start-up hold.
 
 | parameter | value | meaning |
 |---|---|---|
@@ -428,4 +435,11 @@ writes everything under `build/flow/`. The flow repairs timing at the slow (ss, 
 library alone, with a 5 % derate on cells and nets, and prints each figure as the worse of the two. The
 clock period is 100 ns. Port delays count from the mean clock arrival: inputs 0.5 to 20 ns and outputs 0 to
 20 ns, with 50 fF on each output. The die is 100 by 100 um. `signoff` runs the same script as the `flow`
-bench, which takes about 1.5 minutes.
+bench, which takes about 2.5 minutes.
+
+`python3 -m flow.run --sites 64` takes the 64-site controller through the same flow as a run of its own, in
+`build/flow64/` with `flow/config64.mk`. Its die is 166 by 166 um with a 146 by 146 um core, sized so that
+the synthesized netlist fills about 40 % of the core, since the 64 selects and enables do not fit the
+8-site die. The column's configuration runs it as the `flow64` bench, and `python3 -m benches.ctrl --sites 64`
+as the `ctrl64` bench. Without `--sites`, `benches.ctrl` runs the testbenches at SITES = 8 and 64 and adds
+their counts.
