@@ -142,7 +142,7 @@ cell from its schematic, with the 64-site controller (`apus_ctrl` with SITES = 6
 | figure | bench | limit | worst (corner) | range |
 |---|---|---|---|---|
 | gain at 1 kHz, whole column in transient, at tt | `channel` | 38 to 42 dB | 40.39 dB (tt) | |
-| gain at 1 kHz, whole column in transient | `channel` | 38 to 42 dB | 40.50 dB (ff_hot) | 40.22 to 40.50 |
+| gain at 1 kHz, whole column in transient | `channel` | 38 to 42 dB | 40.49 dB (ff_hot) | 40.22 to 40.49 |
 | gain from the electrode source at 1 kHz | `ac` | 38 to 42 dB | 40.49 dB (ff_hot) | 40.22 to 40.49 |
 | upper -3 dB frequency | `ac` | 8 to 13 kHz | 9.15 kHz (ss_cold) | 9.15 to 11.56 |
 | upper -3 dB frequency, 30 mismatch samples at ss_cold and at ff_hot | `ac` | 8 to 13 kHz | 8.80 kHz (ss_cold) | 8.80 to 11.81 |
@@ -169,11 +169,12 @@ make, which the gate reset returns to within the switches' charge injection. In 
 steps by -0.3 V and then carries a 1 mVpp, 1 kHz tone. Its output then sits 0.27 to 0.36 V below mo, and
 the tone is fitted from 1 to 3 ms against the selected site's gain from the same operating point. The LNA
 keeps 94.8 to 95.1 degrees of phase margin with settle low. With settle high it has 77.2 to 78.6 degrees,
-against 93.2 to 95.8 on the channel, because mo carries about 1.3 pF.
+against 93.2 to 95.8 on the channel, because mo carries the 64 gates and their wire.
 
 The column's decks solve with KLU (`.option klu`), which runs them about four times faster than the default
-solver, except `noise`, where KLU breaks `.noise`. The longest column bench is `channel`, about 75 s of one
-core a corner, and the whole configuration takes about 6.5 minutes on 8 cores. Two planted faults are
+solver, except `noise`, where KLU breaks `.noise`. The longest column benches are `channel`, about 100 s of
+CPU a corner, and `model`, about 101 s at tt (`signoff sim` at tt, user time). `signoff run
+signoff/apus_col64.toml` takes about 6.5 minutes on 8 cores, and `.ci/run` about 10 minutes in all. Two planted faults are
 listed. `tests/faults/enable_on_en.patch` drives the enable switch from `en` instead of its inverter, so
 the 63 disabled sites draw their whole current, and `signoff run` must see `idd` fail with it (283.7 uA at
 tt on a copy). `tests/faults/trickle_off.patch` draws the trickle device off. Every column deck then stops on

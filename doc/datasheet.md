@@ -20,7 +20,7 @@ controller visits the eight sites in turn and marks each site's record window wi
        Cref 2.57 pF MIM                                               C1   +--C2 to VSS, Rpr and settle to vcm_lna
  bias: beta multiplier with start-up, feeding vb, vbt, vbo, vbf, vcm_lna and vcm
 
- apus_ctrl (10 MHz): clk, rst_n, go, addr[2:0], scan in; sel[7:0], settle, gate_reset, busy, valid, site[2:0] out
+ apus_ctrl (10 MHz): clk, rst_n, go, addr[2:0], scan in; sel[7:0], settle, gate_reset, busy, valid, site[2:0], en[7:0] out
 ```
 
 ## Pins
@@ -64,33 +64,34 @@ sites, LNA, low-pass filter and bias simulated from their schematics.
 |---|---|---|---|---|---|---|
 | gain, electrode source to out | 1 kHz | 40.22 | 40.38 | 40.49 | dB | `ac` |
 | gain, whole channel in transient | 100 uV at 1 kHz, controller driving the pins | 40.22 | 40.38 | 40.49 | dB | `channel` |
-| upper -3 dB frequency | 1 pF on out | 9.02 | 10.05 | 11.37 | kHz | `ac` |
+| upper -3 dB frequency | 1 pF on out | 9.15 | 10.21 | 11.56 | kHz | `ac` |
+| upper -3 dB frequency, 30 mismatch samples | ss_cold and ff_hot | 8.85 | | 12.11 | kHz | `ac` |
 | lower -3 dB frequency | default gmin (see below) | 0.72 | 0.83 | 2.43 | Hz | `ac` |
-| noise at the site gate, 300 Hz to 5 kHz | electrolyte excluded | 4.75 | 4.93 | 5.29 | uVrms | `noise` |
-| noise at the site gate, 1 to 300 Hz | electrolyte excluded | 5.45 | 5.65 | 6.01 | uVrms | `noise` |
-| noise at the electrode source, 300 Hz to 5 kHz | electrolyte included | 5.65 | 5.87 | 6.29 | uVrms | `noise` |
-| model noise minus transistor noise, 300 Hz to 5 kHz | | -0.08 | -0.006 | +0.10 | dB | `model` (tt in `signoff run`, the others with `signoff sim --corner`) |
-| supply rejection from VDD, input-referred | 1 kHz | 66.6 | 86.1 | 86.1 | dB | `psrr` |
-| supply rejection, 20 mismatch samples | 1 kHz, tt | 81.3 | | 95.1 | dB | `psrr` |
-| crosstalk from an unselected site | 1 kHz, worst of seven | -118.6 | -118.5 | -118.5 | dB | `xtalk` |
-| total harmonic distortion | 1 mV peak at 1 kHz | 0.044 | 0.044 | 0.063 | % | `linearity` |
-| input for 1 % distortion | 1 kHz, peak at the electrode source | 3.35 | 3.98 | 4.01 | mV | `linearity` |
+| noise at the site gate, 300 Hz to 5 kHz | electrolyte excluded | 4.74 | 4.91 | 5.28 | uVrms | `noise` |
+| noise at the site gate, 1 to 300 Hz | electrolyte excluded | 5.44 | 5.64 | 6.00 | uVrms | `noise` |
+| noise at the electrode source, 300 Hz to 5 kHz | electrolyte included | 5.63 | 5.86 | 6.29 | uVrms | `noise` |
+| model noise minus transistor noise, 300 Hz to 5 kHz | | -0.08 | -0.005 | +0.10 | dB | `model` (tt in `signoff run`, the others with `signoff sim --corner` before the site enable) |
+| supply rejection from VDD, input-referred | 1 kHz | 66.8 | 85.8 | 85.8 | dB | `psrr` |
+| supply rejection, 20 mismatch samples | 1 kHz, tt | 80.2 | | 100.7 | dB | `psrr` |
+| crosstalk from an unselected site | 1 kHz, worst of seven | -118.8 | -118.7 | -118.7 | dB | `xtalk` |
+| total harmonic distortion | 1 mV peak at 1 kHz | 0.042 | 0.042 | 0.060 | % | `linearity` (`signoff sim`, every corner) |
+| input for 1 % distortion | 1 kHz, peak at the electrode source | 3.36 | 3.98 | 4.01 | mV | `linearity` (`signoff sim`, every corner) |
 | scan, each visit's own tone, gain farthest from 40 dB | 100 uV tones of 1.5 to 4.5 kHz, 2 ms windows | 40.21 | 40.38 | 40.48 | dB | `scan` |
-| scan, largest other site's tone in a window | against the window's own tone, first visit driven to a rail | -87.85 | -87.82 | -84.18 | dB | `scan` |
-| scan, shortest wait after settle for -60 dB | after a visit that ends 0.81 to 0.83 V below vcm | 210 | 260 | 310 | us | `scan` (`scan_wait_us`, printed, not judged) |
-| LNA output offset 10 us after settle falls | site change from 4 to 5 | -3.04 | -1.18 | -1.18 | mV | `channel` |
-| supply current | tt, idle, all nine sites biased | | 65.2 | | uA | `idd` |
-| bias start-up from a 10 us supply ramp | to within 5 % | 8.0 | 10.3 | 11.0 | us | `startup` |
+| scan, largest other site's tone in a window | against the window's own tone, first visit driven to a rail | -90.90 | -90.34 | -83.35 | dB | `scan` |
+| scan, shortest wait after settle for -60 dB | after a visit that ends 0.81 to 0.83 V below vcm | 200 | 260 | 310 | us | `scan` (`scan_wait_us`, printed, not judged) |
+| LNA output offset 10 us after settle falls | site change from 4 to 5 | -1.95 | -1.10 | -1.10 | mV | `channel` |
+| supply current | tt, idle, all nine sites biased | | 66.0 | | uA | `idd` |
+| bias start-up from a 10 us supply ramp | to within 5 % | 11.0 | 12.2 | 13.8 | us | `startup` |
 | site gates' offset from rest after the start-up hold | largest of nine, gate_reset as driven by `apus_ctrl` | 2.14 | 2.59 | 3.45 | mV | `startup` |
-| gate offset 100 us after a re-request | after a 0.3 V electrode step, worse sign | 2.15 | 2.59 | 3.05 | mV | `regain` |
-| gate offset 100 us after the first make | mo floating before it | 2.00 | 2.56 | 3.04 | mV | `regain` |
+| gate offset 100 us after a re-request | after a 0.3 V electrode step, worse sign | 2.13 | 2.59 | 3.05 | mV | `regain` |
+| gate offset 100 us after the first make | mo floating before it | 2.01 | 2.56 | 3.05 | mV | `regain` |
 | gain after the step and the re-request | 1 kHz | 40.22 | 40.38 | 40.49 | dB | `regain` |
-| supply rejection after the step and the re-request | 1 kHz, worse sign | 66.6 | 86.1 | 86.1 | dB | `regain` |
+| supply rejection after the step and the re-request | 1 kHz, worse sign | 66.8 | 85.8 | 85.8 | dB | `regain` |
 | capacitance of the gate reset switch on a gate | 1 kHz | 0.52 | 0.71 | 1.29 | fF | `gate_leak` |
-| gate reset switch's off current over the pseudo-resistor's | 10 mV on the gate, gmin 1e-15 | 0.64 | 0.64 | 1.52 | | `gate_leak` (target 0.1, not met) |
-| LNA phase margin | lower of settle low and high | 93.4 | 94.9 | 94.9 | degrees | `loop` |
+| gate reset switch's off current over the pseudo-resistor's | 10 mV on the gate, gmin 1e-15 | 0.64 | 0.64 | 1.52 | | `gate_leak` (target 0.1, out of reach, `doc/reset_leakage/`) |
+| LNA phase margin | lower of settle low and high | 93.2 | 94.8 | 94.8 | degrees | `loop` |
 | LNA unity-gain frequency | settle low | 45.5 | 48.9 | 51.0 | kHz | `loop` |
-| overload recovery to 1 mV, no request | 0.3 V electrode step, default gmin | 5.44 | 9.76 | 9.85 | s | `overload` (transistors and model agree within 0.29 mV) |
+| overload recovery to 1 mV, no request | 0.3 V electrode step, default gmin | 5.44 | 9.76 | 9.85 | s | `overload` (`signoff sim`, every corner; transistors and model agree within 0.36 mV) |
 
 The electrode-referred noise includes the electrolyte's own 4kTR noise, 3.09 uVrms at the gate at tt
 (`model`). The lower corner and the overload recovery are both set by the TOhm pseudo-resistors, beside
@@ -213,13 +214,15 @@ the gate relaxes only through its pseudo-resistor (see the recovery row above).
 | break | 1 cycle, 100 ns |
 | gate reset after the make | 80 cycles, 8 us |
 | settle after the make | 100 cycles, 10 us |
-| setup slack, worse of ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | 57.6 ns |
-| hold slack, same corners | 0.239 ns |
+| setup slack, worse of ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | 57.3 ns (SITES = 64: 56.96 ns) |
+| hold slack, same corners | 0.241 ns (SITES = 64: 0.160 ns) |
 | routing violations | 0 |
-| area on sky130hd | 34 flip-flops, 2444 um^2 with 77 taps, 39 % of the 80 by 80 um core of a 100 by 100 um die |
+| area on sky130hd | 42 flip-flops, 2585 um^2 after synthesis, 41 % of the 80 by 80 um core of a 100 by 100 um die at floorplan and 50 % routed |
+| area on sky130hd, SITES = 64 | 157 flip-flops, 8593 um^2 after synthesis, 41 % of the 146 by 146 um core of a 166 by 166 um die at floorplan and 52 % routed |
 
-The slack and violation figures come from the `flow` bench (the stock OpenROAD flow on sky130hd, timed
-with extracted parasitics). The area comes from the same flow's reports.
+The slack and violation figures come from the `flow` bench and, for SITES = 64, the column's `flow64` bench
+(the stock OpenROAD flow on sky130hd, timed with extracted parasitics). The area comes from the same flows'
+reports.
 
 ## Scan
 
@@ -269,6 +272,56 @@ sample 265) holds two terms near -66 dB. One is the residual of the rail-driven 
 and that sample needs 360 us of wait (280 to 360 us at ss_cold, 180 to 230 us at ff_hot). The other is the
 second harmonic of site 2's own 2 kHz tone, which falls on site 6's 4 kHz tone and so counts as another
 site's tone. With mismatch that harmonic reads -79 dB in the median sample at ss_cold and -65.5 dB at worst.
+
+## 64-site column
+
+`apus_col64` reads 64 sites through the same LNA, filter and bias, in select mode. A `column` cell takes the
+core's place with 64 gate slices onto mo and the reference gate on mr beside 63 off gates, so mo and mr
+carry the same load. Each site has an enable. A disabled site keeps a quarter of its current source on, 1
+uA, so its output stays within 0.1 V of its enabled level and the off gate at mo never conducts into its
+n-well. `apus_ctrl` with SITES = 64 drives the enables (`en`): the selected site, and while scanning also
+the next one. The column stays a schematic, with estimated wire loads for a 40 um site pitch.
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| e0 to e63 | analog in | electrode plates |
+| bath | analog in | bath, the bottom plate of the reference site's 2.57 pF |
+| sel0 to sel63 | digital in | one-hot site select, from `apus_ctrl` |
+| en0 to en63 | digital in | site enables, from `apus_ctrl`; low leaves the site on a 1 uA trickle |
+| settle, gate_reset | digital in | as on the channel |
+| out, vcm | analog out | as on the channel |
+
+The figures come from `signoff run signoff/apus_col64.toml`, every cell from its schematic, with the
+selected site enabled and the other 63 disabled. Minimum and maximum are taken over tt, ss_cold and ff_hot.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| gain, electrode source to out | 1 kHz | 40.22 | 40.39 | 40.49 | dB | `ac` |
+| gain, whole column in transient | 100 uV at 1 kHz after a change from site 4 to site 5, 64-site controller in `d_cosim` | 40.22 | 40.39 | 40.49 | dB | `channel` |
+| upper -3 dB frequency | 1 pF on out | 9.15 | 10.21 | 11.56 | kHz | `ac` |
+| upper -3 dB frequency, 30 mismatch samples | ss_cold and ff_hot | 8.80 | | 11.81 | kHz | `ac` |
+| lower -3 dB frequency | default gmin | 0.72 | 0.83 | 2.43 | Hz | `ac` |
+| noise at the site gate, 300 Hz to 5 kHz | electrolyte excluded | 4.73 | 4.91 | 5.27 | uVrms | `noise` |
+| model noise minus transistor noise, 300 Hz to 5 kHz | tt | | 0.0004 | | dB | `model` |
+| supply rejection from VDD, input-referred | 1 kHz | 66.7 | 77.9 | 77.9 | dB | `psrr` |
+| supply rejection, 20 mismatch samples | 1 kHz, tt | 76.6 | | 78.5 | dB | `psrr` |
+| crosstalk, all 63 unselected sites in phase | 1 mVpp, 1 kHz | -86.3 | -86.3 | -85.1 | dB | `xtalk` |
+| crosstalk from a disabled site stepped by -0.3 V | 1 mVpp, 1 kHz | -114.8 | -97.0 | -88.1 | dB | `xtalk_step` |
+| supply current | idle, one site selected, 63 disabled | | 104.1 | | uA | `idd` |
+| largest fall of a site's output below mo | operating point | 0.069 | 0.076 | 0.076 | V | `idd` |
+| gates' offset from rest after the start-up hold | all 65 gates | 2.14 | 2.59 | 3.45 | mV | `startup` |
+| a site's gate 100 us after its make | enabled at its break | 2.14 | 2.58 | 3.05 | mV | `channel` |
+| LNA phase margin, lower of settle low and high | with the column's mo | 77.2 | 78.6 | 78.6 | degrees | `loop` |
+
+The column draws 104.1 uA at tt against the channel's 66.0 uA: the reference site and the selected
+site at 4 uA, 63 sites at 1 uA, and the LNA, filter and bias as on the channel. All 65 sites fully biased
+would draw about 260 uA, over the 170 uA limit. The LNA's phase margin with settle high falls from 93 to 96
+degrees on the channel to 77 to 79 degrees, because mo carries the 64 gates and their wire.
+The 64-site controller routes with no violation on a 166 by 166 um die, with 56.96 ns of setup and
+0.160 ns of hold slack at the worse of the slow and fast libraries with a 5 % derate (`flow64`), and
+its testbench and reset test report no failure and no unknown at SITES = 64 (`ctrl64`). The figures at the
+corners' crossings are in `doc/crossings.rst`. The column's scan is not built yet.
 
 ## Two selects high
 
