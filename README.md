@@ -368,7 +368,7 @@ WAIT covers the filter's memory of the previous visit. settle resets the LNA and
 gm-C filter's integrators start the visit where the previous one left them. After a visit whose output sat
 at a rail they slew back at their tail current, about 3 mV/us at ss_cold, before the linear decay. The
 `scan` bench measures the shortest wait after settle that keeps every other site's tone at or under -60 dB
-in a 2 ms window. It is 310 us at ss_cold, 260 us at tt and 210 us at ff_hot, and at most 290 us at the
+in a 2 ms window. It is 310 us at ss_cold, 260 us at tt and 200 us at ff_hot, and at most 290 us at the
 crossings (tt with resistors and capacitors high), so WAIT is 400 us. No switch returns the integrators to
 vcm, because vcm comes from the bias's resistor string and cannot absorb their charge within settle
 (`doc/design_notes.rst`, "Scan").

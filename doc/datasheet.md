@@ -93,6 +93,23 @@ sites, LNA, low-pass filter and bias simulated from their schematics.
 | LNA unity-gain frequency | settle low | 45.5 | 48.9 | 51.0 | kHz | `loop` |
 | overload recovery to 1 mV, no request | 0.3 V electrode step, default gmin | 5.44 | 9.76 | 9.85 | s | `overload` (`signoff sim`, every corner; transistors and model agree within 0.36 mV) |
 
+The upper corner over mismatch was run once outside CI with 300 fixed-seed samples of `ac` at each corner
+(`signoff sim` with `--samples 300` on a configuration outside the tree that holds the channel's `ac` bench,
+core extracted, the other cells from their schematics), after the filter and the bias's pb mirror were
+resized for it. The worst sample at every corner sits at least 5 % inside 8 to 13 kHz, that is within 8.40
+to 12.35 kHz. The 30-sample row above holds ss_cold and ff_hot in every `signoff run`.
+
+| corner | min | mean | max | sigma | unit |
+|---|---|---|---|---|---|
+| tt | 9.82 | 10.20 | 10.61 | 0.150 | kHz |
+| ss_cold | 8.76 | 9.15 | 9.57 | 0.154 | kHz |
+| ff_hot | 11.20 | 11.56 | 11.93 | 0.143 | kHz |
+| ss, 70 C, 1.62 V | 8.67 | 8.97 | 9.29 | 0.119 | kHz |
+| ff, 70 C, 1.62 V | 10.96 | 11.33 | 11.77 | 0.143 | kHz |
+
+Before the resizing the same run gave a sigma of 0.32 kHz at ss_cold and a lowest sample of 8.00 kHz. The two
+crossings, 3.2 % and 4.7 % inside the window at their worst, are not held to the 5 % margin.
+
 The electrode-referred noise includes the electrolyte's own 4kTR noise, 3.09 uVrms at the gate at tt
 (`model`). The lower corner and the overload recovery are both set by the TOhm pseudo-resistors, beside
 which ngspice's default gmin of 1 pS carries much of the current. With gmin at 1e-15 the lower corner moves
@@ -252,13 +269,16 @@ vcm, is printed by the `scan` bench as `scan_wait_us`. WAIT is 400 us, above the
 
 | corner | shortest wait | source |
 |---|---|---|
-| tt | 260 us | `scan`, `signoff sim signoff/apus_mux.toml scan` |
+| tt | 260 us | `scan`, `signoff run signoff/apus_mux.toml` |
 | ss_cold | 310 us | same |
-| ff_hot | 210 us | same |
+| ff_hot | 200 us | same (210 us before the filter's resizing) |
 | ss, 70 C, 1.62 V | 270 us | same, `--corner ss_cold --at temp=70` |
 | ff, 70 C, 1.62 V | 210 us | same, `--corner ff_hot --at vdd=1.62` |
 | tt, resistors and capacitors high | 290 us | the same deck with the kit's high files, plain ngspice |
 | tt, resistors and capacitors low | 220 us | the same deck with the kit's low files, plain ngspice |
+
+The crossings were run before the filter and the bias's pb mirror were resized for the upper corner's mismatch
+spread, which moved the three corners by at most 10 us.
 
 These runs simulate the core extracted from its layout and the sites, LNA, filter and bias from their
 schematics. The noise inside a record window is that of select mode, since the site is recorded in
@@ -328,7 +348,7 @@ corners' crossings are in `doc/crossings.rst`. The column's scan is not built ye
 Keep the selects one-hot. With two sites selected at once (sites 3 and 4), their followers are shorted through
 their gates and the output averages the two sites. Nothing is damaged and nothing latches: the supply
 current is unchanged to five digits. The gain and the supply rejection both fall by 6.0 dB (`ac`, `psrr` and
-`idd` with `--at second=4`, every corner, run once outside CI).
+`idd` with `--at second=4`, every corner, run once outside CI before the site enable and the filter's resizing).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
