@@ -55,6 +55,10 @@ alter @vs4[sin] = [ 0 0.5m 1.3k 1.2m ]
 * run the whole record
 save out e4 e5 sel4 sel5 en5 xdut.o4 xdut.o5 xdut.mo xdut.outl xdut.vcm_lna xdut.gp xdut.gn xdut.xlpf.x vcm VDD
 save settle gate_reset
+save xdut.o0 xdut.o1 xdut.o2 xdut.o3 xdut.o4 xdut.o5 xdut.o6 xdut.o7 xdut.o8 xdut.o9 xdut.o10 xdut.o11 xdut.o12 xdut.o13 xdut.o14 xdut.o15
+save xdut.o16 xdut.o17 xdut.o18 xdut.o19 xdut.o20 xdut.o21 xdut.o22 xdut.o23 xdut.o24 xdut.o25 xdut.o26 xdut.o27 xdut.o28 xdut.o29 xdut.o30 xdut.o31
+save xdut.o32 xdut.o33 xdut.o34 xdut.o35 xdut.o36 xdut.o37 xdut.o38 xdut.o39 xdut.o40 xdut.o41 xdut.o42 xdut.o43 xdut.o44 xdut.o45 xdut.o46 xdut.o47
+save xdut.o48 xdut.o49 xdut.o50 xdut.o51 xdut.o52 xdut.o53 xdut.o54 xdut.o55 xdut.o56 xdut.o57 xdut.o58 xdut.o59 xdut.o60 xdut.o61 xdut.o62 xdut.o63
 tran 1u 12m 0 2u
 
 * check the operating point at t=0, with settle high, no site selected and every site disabled
@@ -72,11 +76,23 @@ if v(settle)[0] < 0.9 * v(VDD)[0] | v(sel4)[0] > 0.01 | v(sel5)[0] > 0.01 | v(en
   echo "Error: settle is not high, or a select or enable is not low, at the operating point"
 end
 
-* check the disabled sites' outputs against mo while site 4 is selected, just before the change
-* Only sites 4 and 5 are saved, so site 5 stands for the 62 other disabled sites, which sit alike.
-meas tran mo_before find v(xdut.mo) at=0.99m
-meas tran o5_before find v(xdut.o5) at=0.99m
-let fall_v = mo_before - o5_before
+* check every site's output against mo at t=0, every site disabled, and while site 4 is selected, just
+* before the change
+let before = 0
+while time[before] < 0.99m
+  let before = before + 1
+end
+let fall_v = -1
+foreach site 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let fall_start = v(xdut.mo)[0] - v(xdut.o$site)[0]
+  let fall_before = v(xdut.mo)[before] - v(xdut.o$site)[before]
+  if fall_start > fall_v
+    let fall_v = fall_start
+  end
+  if fall_before > fall_v
+    let fall_v = fall_before
+  end
+end
 print fall_v
 if fall_v > 0.1
   echo "Error: a disabled site's output is more than 0.1 V below mo"
