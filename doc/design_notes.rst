@@ -335,3 +335,11 @@ probe module showed each port's low 32 bits arriving and the rest lost, and a po
 the run, while 64 bits on two ports ran 1 ms in 0.07 s. Fix: the column's wrapper (``benches/col_ctrl.sv``)
 sends its pins on five ports of at most 32 bits, which reach the deck's vector in port order, each from its
 top bit.
+
+**The first planted enable fault was not counted as caught.** With the trickle device drawn off
+(``tests/faults/trickle_off.patch``), a disabled site falls 0.31, 0.44 and 0.14 V below mo at tt, ss_cold
+and ff_hot, and every column deck stops with an error on its fall check, as it must. No row then gets a
+value, and signoff counts a fault only when a row goes from pass to fail with a figure. The fault stays
+planted and is listed in ``signoff/pending``. A second fault, ``tests/faults/enable_on_en.patch``, drives
+the enable switch from ``en`` instead of its inverter, which keeps every fall under the guard and lifts the
+column's supply current to 283.7 uA at tt, so ``idd`` fails with a figure.
