@@ -449,3 +449,29 @@ fall check passed, and every figure met its row.
      - 0.076
 
 The largest fall, 0.083 V at ss, 70 C, leaves 17 mV to the decks' 0.1 V guard.
+
+The column's ``channel`` bench, which exercises the enables with the 64-site controller in ``d_cosim``, and
+its ``xtalk_step`` bench were run at the two signoff crossings alone (``signoff sim`` with the same ``--at``
+settings). Every figure met its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - ss, 70 C, 1.62 V
+     - ff, 70 C, 1.62 V
+   * - gain at 1 kHz after the change from site 4 to site 5, dB (``channel``)
+     - 40.21
+     - 40.49
+   * - site 5's gate 100 us after its make, enabled at its break, mV (``channel``)
+     - 2.27
+     - 2.38
+   * - crosstalk from a disabled site stepped by -0.3 V, dB (``xtalk_step``)
+     - -77.6
+     - -87.1
+   * - the stepped site's output below mo, V (``xtalk_step``)
+     - 0.30
+     - 0.27
+
+The stepped site's crosstalk is highest at ss, 70 C, -77.6 dB against -88.1 dB at ff_hot, and keeps 17.6 dB
+to the -60 dB limit.
