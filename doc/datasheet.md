@@ -334,6 +334,12 @@ selected site enabled and the other 63 disabled. Minimum and maximum are taken o
 | a site's gate 100 us after its make | enabled at its break | 2.14 | 2.58 | 3.05 | mV | `channel` |
 | LNA phase margin, lower of settle low and high | with the column's mo | 77.2 | 78.6 | 78.6 | degrees | `loop` |
 
+The fall of a disabled site's output below mo depends on the matching of its follower and current source
+against the selected site's. Over 300 fixed-seed mismatch samples of the column's operating point (a deck
+outside the tree that holds only the operating point and the column's fall check, run by `signoff sim` with
+`--samples 300`, every cell from its schematic), the largest fall of the 64 sites reads 0.0700 to 0.0725 V
+at ss_cold and 0.0699 to 0.0748 V at ff_hot, against the 0.1 V guard, and no sample stopped on it.
+
 The column draws 104.1 uA at tt against the channel's 66.0 uA: the reference site and the selected
 site at 4 uA, 63 sites at 1 uA, and the LNA, filter and bias as on the channel. All 65 sites fully biased
 would draw about 260 uA, over the 170 uA limit. The LNA's phase margin with settle high falls from 93 to 96
