@@ -225,7 +225,7 @@ every failure is on the pending list, and `SIGNOFF FAIL` means that something fa
 | `layout/` | the Magic script that draws the core, and the script that makes its picture |
 | `benches/` | ngspice decks, the electrode model, the controller's wrappers for the channel, regain, scan and column runs, and the scripts that turn records into figures; the column's decks are `col_*` |
 | `measure.py` | the measurements shared by the benches' scripts, the model, the datasheet's curves and the tests |
-| `model/` | the Python model of the channel's noise and overload recovery, with its block decks in `model/decks/` |
+| `model/` | the Python model of the channel's noise, overload recovery and the filter's residual after a rail, with its block decks in `model/decks/` |
 | `rtl/` | the select controller `apus_ctrl` |
 | `tb/` | the controller's testbench, reference model and reset test |
 | `flow/` | the controller's OpenROAD flow: configuration, constraints and the script that runs and times it |
@@ -250,6 +250,71 @@ channel's own noise result. It then runs the channel's `.noise` and prints `nois
 from 300 Hz to 5 kHz against the transistors'. A planted fault, `tests/faults/long_follower.patch`, draws the
 site follower at l=20 instead of l=2. The model's noise then rises from 4.9 to 14.4 uVrms at tt, and
 `signoff run` must see `noise_eap` fail with it.
+
+## Filter residual model
+
+`model/residual.py` predicts `out` - vcm after a scan visit that left the filter's integrators at a rail.
+From the break on, settle holds `x` at vcm, and the model integrates
+
+```
+C1(v1) dv1/dt = I1 tanh(gm1 (x + e1 - out) / I1)
+C2(out) dout/dt = I2 tanh(gm2 (v1 + e2 - out) / I2)
+```
+
+from the levels of v1 and `out` at the break. I1 and I2 are the two OTAs' tail currents, gm1 and gm2 their
+transconductances at rest (the mean of each pair's gm), and e1 and e2 the levels by which `out` rests above
+`x` and above v1. C1 and C2 are the C-V of one 20 x 20 um MOS capacitor unit times the number of units on the
+node, plus its wire and, on `out`, the 1 pF port load. Far from vcm each OTA slews at its tail current,
+over a capacitance that is 12 to 17 % lower 0.5 V below vcm than at vcm. Near vcm the model is the
+filter's linear second-order section. It has no swing limit. From a rail state v1 starts within 9 mV of
+`out`, so the second OTA moves `out` by under 1 mV toward its rail before v1 pulls it back.
+
+| function | arguments | returns |
+|---|---|---|
+| `residual(parameters, v1, out, times)` | a `Filter`, both levels at the break (V), times after the break (s), rising from zero | `out` - vcm at each time (V) |
+| `states(parameters, v1, out, times)` | the same | v1 and `out` at each time (V) |
+| `measure_filter(folder, header, netlist)` | a run folder, a corner header and a netlist with `lpf` and `bias` | the `Filter` at that corner |
+
+`measure_filter` runs `model/decks/lpf_slew.sp` in the folder, about 1.2 s of ngspice a corner. The deck
+prints the tail units' currents, the pairs' gm and the filter's levels at the operating point, and charges
+one capacitor unit on a 1 ms ramp from VSS to VDD for its C-V. The units, tails and pairs are found by
+tracing the `lpf` subcircuit of the netlist from `x`, and the wire capacitors are read from it.
+
+You check the model against transistors, one corner a run, with
+
+```
+python3 -m model.residual_check build/residual/tt --header TT_HEADER --corner tt
+```
+
+where TT_HEADER is a tt corner header that signoff wrote, such as `build/signoff/apus_mux/spec/model/tt/header.spice`.
+For `--corner ss_cold` or `ff_hot` the script writes that corner's header from the tt one. The netlist is
+`cells/lpf.spice` with `cells/bias.spice`. After the parameter deck it runs `model/decks/lpf_rail.sp`, the
+filter and bias alone: the filter's input is driven from the LNA's rest (vcm_lna) to VSS through 7.8 kOhm
+with 1 us edges, held there for 1 ms, and returned at the break, where settle is high for 10 us through
+1 kOhm. The model starts from the transistors' v1 and `out` at the break. The script prints
+`residual_50us_*` and `residual_150us_*` (the transistors' and the model's residual in mV 50 and 150 us after
+settle falls, and their ratio in dB), and `within_20mv_*_us`, the time after settle falls at which each
+residual first comes within 20 mV. It exits non-zero when ngspice fails, when settle is not where the deck
+put it, when the rail leaves v1 or `out` less than 0.3 V from vcm, and when the two residuals have opposite
+signs. A corner takes about 6 s. The aim is agreement within 3 dB at both times at tt.
+
+| corner | `out` - vcm at the break | 50 us, transistors and model | 150 us, transistors and model | within 20 mV |
+|---|---|---|---|---|
+| tt | -491.8 mV | -296.9 and -298.9 mV, 0.06 dB | +2.15 and -0.11 mV, opposite signs | 132.0 and 133.3 us |
+| ss_cold | -520.9 mV | -364.5 and -366.1 mV, 0.04 dB | -67.5 and -68.0 mV, 0.07 dB | 172.1 and 173.0 us |
+| ff_hot | -455.8 mV | -199.5 and -202.1 mV, 0.11 dB | +6.92 and +5.77 mV, -1.58 dB | 93.7 and 95.1 us |
+
+The check fails at tt, because 150 us after settle falls is 3 us past the transistors' zero crossing, where
+their residual is only 2.1 mV. Two terms that the model leaves out are of that size. `x` is not left at vcm
+when settle falls, because the break's step through the coupling capacitor moves vcm and the switch injects
+its charge. That leaves `x` 1.3 mV above vcm at tt, 2.3 mV at ss_cold and 0.7 mV at ff_hot. The first OTA also
+slews about 0.9 % faster than I1/C1, because its mirror's output device sits at a larger source-drain
+voltage than its diode. That is why the model comes within 20 mV 0.9 to 1.4 us after the transistors.
+
+With `--rail high` the input goes to VDD instead. The settle switch's drain junction then clamps `x` near
+vcm + 0.5 V, so the return at the break takes `x` far below vcm, and `x` is left 4 to 19 mV below vcm after
+settle. The model still agrees within 0.11 dB at 50 us, but at 150 us it misses by 18 dB at tt and has the
+wrong sign at ss_cold and ff_hot.
 
 ## Select controller
 
