@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim check-tools layout picture controllers unit signoff test load-sweep flow plots clean
+.PHONY: all sim check-tools layout picture controllers unit signoff test load-sweep col-scan-full flow plots clean
 
 all: test
 
@@ -38,7 +38,7 @@ picture: build/layout/core.gds
 
 # controllers for the channel, regain, scan and column runs, loaded by ngspice's d_cosim
 CONTROLLERS := build/ctrl/channel_ctrl.vvp build/ctrl/regain_ctrl.vvp build/ctrl/scan_ctrl.vvp \
-  build/ctrl/col_ctrl.vvp
+  build/ctrl/col_ctrl.vvp build/ctrl/col_scan_ctrl.vvp
 controllers: $(CONTROLLERS)
 
 # main job: the whole channel at typical, with the drawn core extracted
@@ -65,6 +65,15 @@ build/ctrl/col_ctrl.vvp: rtl/apus_ctrl.sv benches/col_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s col_ctrl -o $@ $^
 
+# column scan from reset with 1 ms record windows, and with 2 ms windows for the full scan
+build/ctrl/col_scan_ctrl.vvp: rtl/apus_ctrl.sv benches/col_scan_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s col_scan_ctrl -o $@ $^
+
+build/ctrl/col_scan_full.vvp: rtl/apus_ctrl.sv benches/col_scan_ctrl.sv Makefile
+	mkdir -p $(@D)
+	iverilog -g2012 -s col_scan_ctrl -P col_scan_ctrl.RECORD=20000 -o $@ $(filter %.sv,$^)
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -86,6 +95,10 @@ load-sweep: check-tools layout
 	  signoff sim signoff/apus_mux.toml ac --corner $$corner --at cload=1p,5p,10p,20p,50p || exit 1; \
 	done
 
+# all 64 visits of the column's scan at every corner with 2 ms windows; outside CI, its summary is committed
+col-scan-full: check-tools layout build/ctrl/col_scan_full.vvp
+	$(PYTHON) -m benches.col_scan_full
+
 # controller through the stock OpenROAD flow; signoff runs it as the flow bench
 flow:
 	$(PYTHON) -m flow.run
@@ -95,6 +108,7 @@ plots: check-tools layout $(CONTROLLERS)
 	for bench in ac psrr model channel overload regain scan; do \
 	  signoff sim signoff/apus_mux.toml $$bench || exit 1; \
 	done
+	signoff sim signoff/apus_col64.toml scan --corner tt
 	$(PYTHON) -m doc.plots build/signoff doc
 
 clean:

@@ -9,8 +9,9 @@ vss VSS 0 0
 * bath and its reference electrode
 rbath bath 0 1k noisy={rnoisy}
 
-* electrodes, each driven by its own extracellular source; site 5's has an artefact source in series
-vs0 s0 bath dc 0 ac 0
+* electrodes, each driven by its own extracellular source; sites 0 and 5 have an artefact source in
+* series, the scan's saturating visit on site 0 and the stepped site on site 5
+vs0 s0 a0 dc 0 ac 0
 vs1 s1 bath dc 0 ac 0
 vs2 s2 bath dc 0 ac 0
 vs3 s3 bath dc 0 ac 0
@@ -74,6 +75,7 @@ vs60 s60 bath dc 0 ac 0
 vs61 s61 bath dc 0 ac 0
 vs62 s62 bath dc 0 ac 0
 vs63 s63 bath dc 0 ac 0
+vsaturate a0 bath dc 0
 vartefact a5 bath dc 0
 
 xe0 s0 e0 electrode noisy={rnoisy}

@@ -68,9 +68,9 @@ def last_fall_before(time, settle, at, threshold):
     return falls[-1]
 
 
-def leak(time, out, own, start, stop):
-    """Gain of the own site's tone in dB, and the largest other tone in dB relative to it, over one window."""
-    amplitudes = measure.tone_amplitudes(time, out, FREQUENCIES, start, stop)
+def leak(time, out, own, start, stop, frequencies=FREQUENCIES):
+    """Gain of tone own in dB, and the largest other tone in dB relative to it, over one window."""
+    amplitudes = measure.tone_amplitudes(time, out, frequencies, start, stop)
     own_amplitude = amplitudes[own]
     if own_amplitude <= 0:
         raise measure.MeasureError(f"site {own}'s tone fitted to zero")
@@ -103,6 +103,30 @@ def shortest_wait(candidates, leaks, limit):
             break
         found = wait
     return found
+
+
+def refitted_wait(windows, falls, other_db):
+    """The wait that the record holds, and the shortest one that would have kept every window at the limit.
+
+    Each (start, stop) window is refitted from its fall of settle plus each candidate wait, and other_db(index,
+    start, stop) gives window index's largest other tone in dB over a span.
+    """
+    if len(windows) != len(falls) or not windows:
+        raise measure.MeasureError("each window needs one fall of settle")
+    wait = min(start - fall for (start, _), fall in zip(windows, falls))
+    candidates = [WAIT_STEP * step for step in range(int(wait / WAIT_STEP + 1e-6) + 1)]
+    worst = np.full(len(candidates), -math.inf)
+    for index, ((start, stop), fall) in enumerate(zip(windows, falls)):
+        trial = [other_db(index, fall + each, fall + each + stop - start) for each in candidates]
+        worst = np.maximum(worst, trial)
+    return wait, shortest_wait(candidates, list(worst), LEAK_LIMIT_DB)
+
+
+def print_wait(wait, least):
+    if least is None:
+        print(f"scan: no wait up to {wait * 1e6:.0f} us keeps every window at or under {LEAK_LIMIT_DB} dB")
+    else:
+        print(f"scan_wait_us = {least * 1e6:.0f}")
 
 
 def main():
@@ -141,17 +165,8 @@ def main():
 
     # refit each window started earlier after settle's fall, to find the shortest wait that would have done
     settled = [last_fall_before(time, record["settle"], start, threshold) for _, start, _ in measured]
-    wait = min(start - fall for (_, start, _), fall in zip(measured, settled))
-    candidates = [WAIT_STEP * step for step in range(int(wait / WAIT_STEP + 1e-6) + 1)]
-    worst = np.full(len(candidates), -math.inf)
-    for (site, start, stop), fall in zip(measured, settled):
-        trial = [leak(time, record["out"], site, fall + each, fall + each + stop - start)[1] for each in candidates]
-        worst = np.maximum(worst, trial)
-    least = shortest_wait(candidates, list(worst), LEAK_LIMIT_DB)
-    if least is None:
-        print(f"scan: no wait up to {wait * 1e6:.0f} us keeps every window at or under {LEAK_LIMIT_DB} dB")
-    else:
-        print(f"scan_wait_us = {least * 1e6:.0f}")
+    print_wait(*refitted_wait([(start, stop) for _, start, stop in measured], settled,
+                              lambda index, start, stop: leak(time, record["out"], measured[index][0], start, stop)[1]))
 
 
 if __name__ == "__main__":

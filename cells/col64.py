@@ -117,9 +117,10 @@ def rig(dut="apus_col64", probes=""):
             "* decks add the supply and the pin drivers. The electrolyte is noiseless unless rnoisy=1.",
             ".param rnoisy=0 cload=1p", "vss VSS 0 0", "", "* bath and its reference electrode",
             "rbath bath 0 1k noisy={rnoisy}", "",
-            "* electrodes, each driven by its own extracellular source; site 5's has an artefact source in series"]
-    text += [f"vs{k} s{k} {'a5' if k == 5 else 'bath'} dc 0 ac 0" for k in range(SITES)]
-    text += ["vartefact a5 bath dc 0", ""]
+            "* electrodes, each driven by its own extracellular source; sites 0 and 5 have an artefact source in",
+            "* series, the scan's saturating visit on site 0 and the stepped site on site 5"]
+    text += [f"vs{k} s{k} {f'a{k}' if k in (0, 5) else 'bath'} dc 0 ac 0" for k in range(SITES)]
+    text += ["vsaturate a0 bath dc 0", "vartefact a5 bath dc 0", ""]
     text += [f"xe{k} s{k} e{k} electrode noisy={{rnoisy}}" for k in range(SITES)]
     text += ["", "* control pins through the controller's output impedance"]
     text += [f"rsel{k} ds{k} sel{k} 1k" for k in range(SITES)]

@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 import measure  # noqa: E402
-from benches import scan_post  # noqa: E402
+from benches import col_scan_post, scan_post  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f4e9c", "ss_cold": "#2a9d8f", "ff_hot": "#c0392b"}
@@ -21,8 +21,8 @@ def fail(message):
     sys.exit(1)
 
 
-def run(root, bench, corner, name):
-    path = os.path.join(root, f"apus_mux.sim.{bench}", "spec", bench, corner, name)
+def run(root, bench, corner, name, config="apus_mux"):
+    path = os.path.join(root, f"{config}.sim.{bench}", "spec", bench, corner, name)
     if not os.path.isfile(path):
         fail(f"{path} is missing: make plots runs the benches first")
     return path
@@ -196,6 +196,27 @@ def regain(root, folder):
     save(figure, os.path.join(folder, "regain.png"))
 
 
+def scan_axes(time, out, recording, site, title):
+    """A scan figure: out and the site pins with the record windows shaded, and an axis below for a zoom."""
+    figure, (output, pins, zoom) = plt.subplots(3, 1, figsize=(6.4, 6.4),
+                                                gridspec_kw={"height_ratios": [1.4, 0.8, 1.2]})
+    milliseconds = time * 1e3
+    output.plot(milliseconds, out, color="#c0392b", linewidth=0.7)
+    for axis in (output, pins):
+        axis.fill_between(milliseconds, 0, 1, where=recording, transform=axis.get_xaxis_transform(),
+                          color="#dddddd", zorder=0, label="valid high")
+    output.set_ylabel("out (V)")
+    output.set_title(title)
+    pins.step(milliseconds, site, where="post", color="#1f4e9c", label="site")
+    pins.set_yticks(range(int(site.max()) + 1))
+    pins.set_ylabel("site")
+    pins.set_xlabel("time (ms)")
+    pins.legend(fontsize=8, loc="upper left")
+    for axis in (output, pins, zoom):
+        axis.grid(True, alpha=0.3)
+    return figure, zoom
+
+
 def scan(root, folder):
     path = run(root, "scan", "tt", "scan.dat")
     time, traces = measure.read_columns(path, len(scan_post.COLUMNS))
@@ -204,23 +225,8 @@ def scan(root, folder):
     threshold = np.median(record["vdd"]) / 2
     bits = (record["site0"], record["site1"], record["site2"])
     site = sum((bit > threshold).astype(int) << weight for weight, bit in enumerate(bits))
-    recording = record["valid"] > threshold
-    figure, (output, pins, zoom) = plt.subplots(3, 1, figsize=(6.4, 6.4),
-                                                gridspec_kw={"height_ratios": [1.4, 0.8, 1.2]})
-
-    # whole scan, record windows shaded
-    milliseconds = time * 1e3
-    output.plot(milliseconds, out, color="#c0392b", linewidth=0.7)
-    for axis in (output, pins):
-        axis.fill_between(milliseconds, 0, 1, where=recording, transform=axis.get_xaxis_transform(),
-                          color="#dddddd", zorder=0, label="valid high")
-    output.set_ylabel("out (V)")
-    output.set_title("Scan of eight sites by apus_ctrl, tt, core extracted")
-    pins.step(milliseconds, site, where="post", color="#1f4e9c", label="site")
-    pins.set_yticks(range(8))
-    pins.set_ylabel("site")
-    pins.set_xlabel("time (ms)")
-    pins.legend(fontsize=8, loc="upper left")
+    figure, zoom = scan_axes(time, out, record["valid"] > threshold, site,
+                             "Scan of eight sites by apus_ctrl, tt, core extracted")
 
     # the visit after the rail-driven one, from its break
     visits = scan_post.windows(time, record["valid"], threshold)
@@ -239,9 +245,27 @@ def scan(root, folder):
     zoom.set_xlabel("time after the break of site 1 (us)")
     zoom.set_ylabel("out - vcm (mV)")
     zoom.legend(fontsize=8, loc="lower right")
-    for axis in (output, pins, zoom):
-        axis.grid(True, alpha=0.3)
     save(figure, os.path.join(folder, "scan.png"))
+
+
+def column_scan(root, folder):
+    path = run(root, "scan", "tt", "col_scan.dat", "apus_col64")
+    time, traces = measure.read_columns(path, len(col_scan_post.COLUMNS))
+    record = dict(zip(col_scan_post.COLUMNS, traces))
+    threshold = np.median(record["vdd"]) / 2
+    site = sum((record[f"site{bit}"] > threshold).astype(int) << bit for bit in range(6))
+    curve, transistor, model = read_table(run(root, "scan", "tt", "residual_curves.csv", "apus_col64"),
+                                          ["time_us", "transistor_mv", "model_mv"])
+    figure, zoom = scan_axes(time, record["out"], record["valid"] > threshold, site,
+                             "First visits of the 64-site column's scan, tt, schematic")
+
+    # the filter's residual after the rail-driven visit, transistors against the model
+    zoom.plot(curve, transistor, color="#c0392b", linewidth=0.9, label="transistors, tones removed")
+    zoom.plot(curve, model, color="#1f4e9c", linewidth=0.9, linestyle="--", label="model")
+    zoom.set_xlabel("time after the break of site 1 (us)")
+    zoom.set_ylabel("out residual (mV)")
+    zoom.legend(fontsize=8, loc="lower right")
+    save(figure, os.path.join(folder, "col_scan.png"))
 
 
 def main():
@@ -260,6 +284,7 @@ def main():
         recovery(root, folder)
         regain(root, folder)
         scan(root, folder)
+        column_scan(root, folder)
     except measure.MeasureError as error:
         fail(str(error))
 

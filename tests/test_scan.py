@@ -196,3 +196,24 @@ def test_main_refuses_a_missing_or_garbled_record(tmp_path, monkeypatch):
     (tmp_path / "scan.dat").write_text("0 1.1 0 0\n1e-6 nan 0 0\n")
     with pytest.raises(measure.MeasureError):
         scan_post.main()
+
+
+# refitted wait
+
+def test_refitted_wait_takes_the_worst_window_at_each_wait():
+    windows = [(400e-6, 2.4e-3), (3.0e-3, 5.0e-3)]
+    falls = [0.0, 2.7e-3]
+
+    # window 0 clears at 100 us after its fall, window 1 only at 250 us
+    def other_db(index, start, stop):
+        clear = (100e-6, 250e-6)[index]
+        return -70.0 if start - falls[index] >= clear - 1e-9 else -50.0
+
+    wait, least = scan_post.refitted_wait(windows, falls, other_db)
+    assert wait == pytest.approx(300e-6)
+    assert least == pytest.approx(250e-6)
+
+
+def test_refitted_wait_needs_a_fall_for_each_window():
+    with pytest.raises(measure.MeasureError):
+        scan_post.refitted_wait([(400e-6, 2.4e-3)], [], lambda index, start, stop: -70.0)
