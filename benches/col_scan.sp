@@ -28,8 +28,8 @@ foreach site 3 7 11 15 19 23 27 31 35 39 43 47 51 55 59 63
   alter @vs{$site}[sin] = [ 0 100u 5k 0 ]
 end
 
-* step site 0's source by -50 mV at 200 us, inside its wait, then to +50 mV at 1.2 ms
-alter @vsaturate[pwl] = [ 0 0 200u 0 201u -0.05 1.2m -0.05 1.201m 0.05 ]
+* step site 0's source by -50 mV at 200 us, inside its wait, then to +50 mV at 0.6 ms, early in its window
+alter @vsaturate[pwl] = [ 0 0 200u 0 201u -0.05 0.6m -0.05 0.601m 0.05 ]
 
 * run 3 visits and 20 us more
 * No vector is made ahead of the run, because ngspice 45 in hsa mode crashed on any let or .csparam there

@@ -128,19 +128,24 @@ def summary(results, failed):
 
 
 def main():
-    os.makedirs(FOLDER, exist_ok=True)
-    with open(CONFIG) as handle:
-        text = config_text(handle.read())
-    config = os.path.join(FOLDER, "config.toml")
-    with open(config, "w") as handle:
-        handle.write(text)
-
-    # run the three corners side by side
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--summary"]):
+        raise measure.MeasureError(f"usage: python3 -m benches.col_scan_full [--summary], not {' '.join(arguments)}")
     runs = os.path.join(FOLDER, "runs")
-    command = ["signoff", "sim", config, BENCH, "--corner", ",".join(CORNERS), "-j", str(len(CORNERS)),
-               "--out", runs]
-    print("col_scan_full: " + " ".join(command))
-    status = subprocess.run(command, cwd=ROOT).returncode
+    status = 0
+
+    # run the three corners side by side, unless only the summary is asked for
+    if not arguments:
+        os.makedirs(FOLDER, exist_ok=True)
+        with open(CONFIG) as handle:
+            text = config_text(handle.read())
+        config = os.path.join(FOLDER, "config.toml")
+        with open(config, "w") as handle:
+            handle.write(text)
+        command = ["signoff", "sim", config, BENCH, "--corner", ",".join(CORNERS), "-j", str(len(CORNERS)),
+                   "--out", runs]
+        print("col_scan_full: " + " ".join(command))
+        status = subprocess.run(command, cwd=ROOT).returncode
 
     # read every corner's post log, failures too
     results, failed = {}, {}

@@ -13,9 +13,8 @@ SITES = 64
 COLUMNS = ("out", "valid", "site0", "site1", "site2", "site3", "site4", "site5", "settle", "vcm", "vdd", "idd", "v1")
 
 # visit whose output the bench drives to a rail, and the least offset from vcm that counts as a rail
-# At ss_cold the column's output rails 0.49 V below vcm, so the channel's 0.5 V does not serve here.
 SATURATED = 0
-RAIL_OFFSET = 0.4
+RAIL_OFFSET = 0.5
 RAIL_READ = 50e-6
 
 # times after settle's fall at which the residual of the saturating visit is read, and the curve's span

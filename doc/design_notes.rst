@@ -343,3 +343,40 @@ value, and signoff counts a fault only when a row goes from pass to fail with a 
 planted and is listed in ``signoff/pending``. A second fault, ``tests/faults/enable_on_en.patch``, drives
 the enable switch from ``en`` instead of its inverter, which keeps every fall under the guard and lifts the
 column's supply current to 283.7 uA at tt, so ``idd`` fails with a figure.
+
+Column scan
+-----------
+
+Figures in this section come from ``signoff sim signoff/apus_col64.toml scan`` at the corner named, every
+cell from its schematic, unless another run is named.
+
+**The scan deck crashed ngspice while it read the circuit.** Every run under signoff ended with a
+segmentation fault before the transient started, first with the schedule in ``.csparam`` lines and then with
+it in ``let`` lines ahead of the run. The same deck ran when started by hand. Cause: signoff's start-up file
+selects the hsa compatibility mode, and in that mode any vector made before the run (one ``let`` is enough)
+crashes ngspice 45 in this deck. Without the d_cosim controller and its 137 digital pins the same ``let``
+runs. Fix: the scan decks make no vector before ``tran``. The tones and the artefact are set by ``alter``
+with literal values, the stop time is a literal, and the schedule is set by ``let`` after the run.
+
+**Site 1's enable read 0 V through the whole scan.** The record showed ``en1`` low while the controller
+drove it high, and a deck with only the controller and its drivers showed it high. Cause: with 256 vectors
+or more saved, ngspice 45 gave ``v(en1)`` wrong values. With 240 saved it read right. Fix: the scan decks
+save only the first eight enables (220 vectors).
+
+**No tone reached any gate.** The windows' own gain read -68 dB. Cause: in ``alter @vs$site[sin] = ...``
+inside ``foreach``, ngspice reads ``$site[sin]`` as an element of a list variable, so the alter changed
+nothing and raised no error. Fix: ``@vs{$site}[sin]``.
+
+**The second clean window leaked -59.7 dB at tt and -57.2 dB at ff_hot.** With tones at 1, 2, 3 and 4 kHz
+on sites k mod 4 and 1 ms windows, the 1 kHz tone read up to 20 dB apart with the fit's baseline of order 0,
+1 or 2 (-21.0, -46.6 and -29.8 dB against 100 uV in site 1's window at tt). Cause: the 1 kHz tone has one
+cycle a window, so the output's slow drift of a few tens of microvolts after settle is fitted as that tone.
+Fix: the tones are 2, 3, 4 and 5 kHz, two cycles a window or more, as the eight-site scan has with its 2 ms
+windows. The largest other tone then reads -82.2 to -84.0 dB over the corners.
+
+**At ss_cold the rail-driven visit did not reach a rail.** The first visit ended 0.49 V below vcm at ss_cold,
+under the post script's 0.5 V, and 0.64 V at tt. Cause: the artefact stepped up at 1.2 ms, as in the eight-site
+bench, which leaves the 1 ms window only 0.34 ms after the step, and out was still slewing toward its lower
+limit when the window ended. The eight-site bench has 1.3 ms after the step. Fix: the artefact steps up at
+0.6 ms, and the visit ends 0.79 to 0.81 V below vcm. The shortest wait then rose from 240 to 260 us at tt and
+from 270 to 310 us at ss_cold.
