@@ -139,7 +139,11 @@ the drawn blocks, and D2 and D3 from the same review.
      - The trickle current, and the gate reset at every make.
      - The column's ``channel`` bench at every corner (``select_gate``): the controller in ``d_cosim``
        enables site 5 at its break after 1 ms on its trickle, and the gate is read 100 us after the make.
-       The column's ``startup`` reads all 65 gates after the start-up hold (``startup_gate``)
+       The column's ``startup`` reads all 65 gates after the start-up hold (``startup_gate``). The
+       column's ``scan`` at every corner (``scan_gate``) reads each measured site's gate 100 us after its
+       make, each site enabled one visit ahead, at 1.96 to 3.04 mV, and ``make col-scan-full`` reads all 64
+       (``doc/col_scan_full.rst``). Enabling each site only at its own break moved those offsets by under
+       0.01 mV, so the gate reset carries the fix
    * - C5
      - WAIT assumed a linear filter. After a visit that drove the output to a rail, the filter's integrators
        slew back at their tail current, about 3 mV/us at ss_cold, and still hold about 16 mV when a 200 us
@@ -149,14 +153,20 @@ the drawn blocks, and D2 and D3 from the same review.
        (400 us).
      - ``scan`` at every corner (``scan_gain`` and ``scan_other``), whose first visit drives out to its
        lower rail ahead of the measured visits. It prints ``scan_wait_us``, the shortest wait that would
-       have held every window at -60 dB. Run once at the crossings (``doc/crossings.rst``)
+       have held every window at -60 dB. Run once at the crossings (``doc/crossings.rst``). On the column,
+       whose mo carries 64 gates, the column's ``scan`` at every corner (``scan_gain``, ``scan_other``)
+       after a visit that ends 0.79 to 0.81 V below vcm, with a shortest wait of 210 to 310 us in 1 ms
+       windows, and ``make col-scan-full`` with 2 ms windows (200 to 310 us). ``scan_residual_model``
+       holds the slewing model to the transistors within 3 dB at tt
    * - D1
      - C5's first fix returned the filter's integrators to vcm during settle. vcm is the bias's resistor
        string, about 1.1 MOhm with 30 fF, so the integrators' 43.5 pF of charge drags it by almost the
        whole offset and leaves the filter 0.4 to 0.5 V off vcm after settle.
      - Serious
      - No switch returns the integrators to vcm. WAIT covers a rail-driven visit.
-     - ``scan`` at every corner, as for C5, on the eight-site channel. Not yet covered on the column
+     - ``scan`` at every corner, as for C5, on the eight-site channel, and the column's ``scan`` at every
+       corner (``scan_gain``, ``scan_other``), whose visit after the rail-driven one holds its gain and
+       keeps every other tone under -80 dB with no switch on the integrators
    * - D2
      - The controller widened to 64 selects and enables synthesizes to 4,160 to 6,002 um^2, 65 to 94 % of
        the 8-site flow's 80 x 80 um core against its 0.60 placement density, so placement would fail.

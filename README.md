@@ -174,12 +174,86 @@ against 93.2 to 95.8 on the channel, because mo carries the 64 gates and their w
 The column's decks solve with KLU (`.option klu`), which runs them about four times faster than the default
 solver, except `noise`, where KLU breaks `.noise`. The longest column benches are `channel`, about 100 s of
 CPU a corner, and `model`, about 101 s at tt (`signoff sim` at tt, user time). `signoff run
-signoff/apus_col64.toml` takes about 6.5 minutes on 8 cores, and `.ci/run` about 10 minutes in all. Two planted faults are
-listed. `tests/faults/enable_on_en.patch` drives the enable switch from `en` instead of its inverter, so
+signoff/apus_col64.toml` takes about 6.5 minutes on 8 cores, and `.ci/run` about 10 minutes in all. Three planted faults are
+listed, the third in "Column scan". `tests/faults/enable_on_en.patch` drives the enable switch from `en` instead of its inverter, so
 the 63 disabled sites draw their whole current, and `signoff run` must see `idd` fail with it (283.7 uA at
 tt on a copy). `tests/faults/trickle_off.patch` draws the trickle device off. Every column deck then stops on
 its fall check, so no row gets a value, and signoff does not count that as the row failing. It stands in
 `signoff/pending`.
+
+## Column scan
+
+Hold `scan` high on the 64-site controller and the column records its sites in turn, 0 to 63, through the
+one channel. A visit runs as on the channel, and the controller enables each site one visit ahead: while
+site k is recorded, sites k and k + 1 are fully biased (63 wraps to 0) and the other 62 sit on their
+trickle. Sample `out` while `valid` is high and tag each sample with `site` (six bits).
+
+| step of a visit | cycles | sel | en | gate_reset | settle | valid |
+|---|---|---|---|---|---|---|
+| break | 1 | zero | the site and the next | high | high | low |
+| make, gate reset | SETTLE - RELEASE (80) | the site | the site and the next | high | high | low |
+| settle | RELEASE (20) | the site | the site and the next | low | high | low |
+| wait | WAIT (4000) | the site | the site and the next | low | low | low |
+| record | RECORD (10000) | the site | the site and the next | low | low | high |
+
+A visit lasts 14101 cycles, 1.41 ms, so with the default 1 ms record window each of the 64 sites is recorded
+for 1 ms every 90.2 ms, a revisit rate of 11.1 Hz. The shortest wait that keeps every other tone at or under
+-60 dB after a rail-driven visit on the column's mo is 310 us (see below), and with WAIT at that
+length a site is revisited every 84.5 ms with 1 ms windows and every 148.5 ms with 2 ms
+windows. While scanning the column draws 107.1 uA at tt (100.95 uA at ss_cold and 132.9 uA at ff_hot),
+with the reference site and two sites at 4 uA and 62 on their trickle.
+
+![The first visits of the column's scan](doc/col_scan.png)
+
+The column's `scan` bench (`benches/col_scan.sp`) runs `apus_col64` with the 64-site controller in `d_cosim`,
+scan high from reset and 1 ms record windows, for three visits. Every site's electrode source carries a 100 uV
+tone, site k at 2 kHz + 1 kHz (k mod 4), so the visited sites 0 to 3 have tones that are distinct and
+orthogonal over the window. An artefact in series with site 0's source steps down by 50 mV at 200 us and up
+by 100 mV at 0.6 ms, which leaves `out` 0.79 to 0.81 V below vcm at the end of site 0's visit. The post
+script (`benches/col_scan_post.py`) finds each window from `valid` and its site from the `site` pins, fits
+both measured windows (sites 1 and 2) for the four tones over a quadratic baseline, and reads each measured
+gate 100 us after its make, the supply current over each window, and the filter's residual after the
+rail-driven visit against the model ("Filter residual model"). It stops with an error if the windows do not
+show sites 0, 1 and 2 in turn or if site 0's visit ends less than 0.5 V from vcm. The plot above is its tt
+record. The bench takes about 50 s of CPU a corner. Its rows in `signoff/apus_col64.toml`, every cell from
+its schematic:
+
+| figure | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| own tone's gain, the visit farthest from 40 dB | `scan_gain` | 38 to 42 dB | 40.32 | 40.12 | 40.44 |
+| largest other tone in a window, against the window's own | `scan_other` | at most -60 dB | -82.8 | -82.8 | -82.1 |
+| largest offset of a measured gate 100 us after its make | `scan_gate` | at most 10 mV | 2.56 | 2.13 | 3.04 |
+| supply current while scanning | `scan_idd` | at most 170 uA at tt | 107.1 | 101.0 | 132.9 |
+| model against transistors, filter residual after the rail | `scan_residual_model` | at most 3 dB at tt | 0.76 | 0.59 | 2.46 |
+| shortest wait in 1 ms windows (printed, not a row) | | | 260 us | 310 us | 210 us |
+
+The figures come from `signoff sim signoff/apus_col64.toml scan` at each corner. Only tt is held for the
+last two rows. The gate offsets are the gate reset's charge injection, as in select mode.
+
+`make col-scan-full` runs all 64 visits and a 65th on site 0 at the three corners with 2 ms windows
+(`benches/col_scan_full.sp`, the controller built with RECORD = 20000, about 15 minutes of CPU a
+corner, run side by side). It writes `doc/col_scan_full.rst` with every visit's own gain, largest other tone
+and gate offset, failures too. Every site carries a tone at 1 kHz + 0.5 kHz (k mod 8), and the rail-driven
+visit and the windows' fits are as in the CI bench, with the artefact's second step at 1.2 ms.
+
+| corner | gain, farthest from 40 dB | largest other tone | largest gate offset | shortest wait |
+|---|---|---|---|---|
+| tt | 40.39 dB | -90.7 dB | 2.77 mV | 260 us |
+| ss_cold | 40.22 dB | -90.6 dB | 2.33 mV | 310 us |
+| ff_hot | 40.50 dB | -81.1 dB | 3.24 mV | 200 us |
+
+Every visit holds the scan's rows at every corner. The shortest wait is longest at ss_cold, 310 us, as on the
+channel, so the column's heavier mo does not lengthen it.
+
+Enabling a site one visit ahead is not what holds the gate row. On copies of the bench's run folders with
+the controller rebuilt (the artefact's second step at 1.2 ms in those runs), enabling each site only from its
+own break left the gains as they were, the gate offsets within 0.01 mV and the largest other tone within
+0.4 dB at all three corners, and drew 2.8 to 3.0 uA less. The gate reset at each make clears what the enable
+moves. Leaving the selected site on its trickle and enabling only the next one held the gain within 0.08 dB
+and raised the largest other tone from -82.2 to -84.0 dB to -73.4 to -74.3 dB. The planted fault
+`tests/faults/enable_active_low.patch` writes the first enabled pair active low, so the selected and next
+sites sit on their trickle and the other 62 are fully on, and `signoff run` must see `scan_idd` fail with it
+(283.7 uA at tt on such a copy).
 
 ## Drawn core
 
@@ -208,7 +282,8 @@ runs the benches behind the datasheet's curves at every corner and redraws them 
 `python3 -m doc.plots build/signoff doc`. Every Python script is run as a module from the project root, as
 `signoff` and the Makefile do (`python3 -m benches.ctrl`, `python3 -m model.overload`, `python3 -m flow.run`),
 and the tests with `python3 -m pytest -q tests`.
-`make load-sweep` runs `ac` at each corner with 1 to 50 pF on `out`.
+`make load-sweep` runs `ac` at each corner with 1 to 50 pF on `out`. `make col-scan-full` runs the column's full
+scan at every corner and rewrites `doc/col_scan_full.rst` ("Column scan").
 
 The project needs ngspice 45 with its XSPICE `d_cosim` support for Icarus, Icarus Verilog (`iverilog` and
 `vvp`), Yosys with its slang front end, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic with the
@@ -253,8 +328,8 @@ site follower at l=20 instead of l=2. The model's noise then rises from 4.9 to 1
 
 ## Filter residual model
 
-`model/residual.py` predicts `out` - vcm after a scan visit that left the filter's integrators at a rail.
-From the break on, settle holds `x` at vcm, and the model integrates
+`model/residual.py` predicts the filter's residual, `out` - vcm, after a scan visit that left its integrators
+at a rail. From the break on, settle holds `x` at vcm, and the model integrates
 
 ```
 C1(v1) dv1/dt = I1 tanh(gm1 (x + e1 - out) / I1)
@@ -265,9 +340,10 @@ from the levels of v1 and `out` at the break. I1 and I2 are the two OTAs' tail c
 transconductances at rest (the mean of each pair's gm), and e1 and e2 the levels by which `out` rests above
 `x` and above v1. C1 and C2 are the C-V of one 20 x 20 um MOS capacitor unit times the number of units on the
 node, plus its wire and, on `out`, the 1 pF port load. Far from vcm each OTA slews at its tail current,
-over a capacitance that is 12 to 17 % lower 0.5 V below vcm than at vcm. Near vcm the model is the
-filter's linear second-order section. It has no swing limit. From a rail state v1 starts within 9 mV of
-`out`, so the second OTA moves `out` by under 1 mV toward its rail before v1 pulls it back.
+over a capacitance that is 12 to 17 % lower 0.5 V below vcm than at vcm, and near vcm the model is the
+filter's linear second-order section with its envelope decay. It has no swing limit. From a rail state v1
+starts within 9 mV of `out`, so the second OTA moves `out` by under 1 mV toward its rail before v1 pulls it
+back.
 
 | function | arguments | returns |
 |---|---|---|
@@ -280,23 +356,37 @@ prints the tail units' currents, the pairs' gm and the filter's levels at the op
 one capacitor unit on a 1 ms ramp from VSS to VDD for its C-V. The units, tails and pairs are found by
 tracing the `lpf` subcircuit of the netlist from `x`, and the wire capacitors are read from it.
 
-You check the model against transistors, one corner a run, with
+The column's `scan` bench holds the model to the transistors (row `scan_residual_model`, at most 3 dB at tt).
+After the rail-driven visit its post script measures the filter at the run's corner, starts the model from
+the record's v1 and `out` at the next break, and compares both residuals 50 and 150 us after settle falls.
+The transistors' residual is `out` less the offset and tones fitted over that visit's window, and the
+model's is taken from its own rest. Opposite signs give no figure, so the row fails.
+
+| corner | 50 us, transistors and model | 150 us, transistors and model | worse difference |
+|---|---|---|---|
+| tt | -544.3 and -531.3 mV | -136.4 and -148.9 mV | 0.76 dB |
+| ss_cold | -584.9 and -577.6 mV | -241.6 and -258.6 mV | 0.59 dB |
+| ff_hot | -481.9 and -464.3 mV | -13.3 and -17.6 mV | 2.46 dB |
+
+These figures come from `signoff sim signoff/apus_col64.toml scan` at each corner, every cell from its
+schematic. The model's curve against the transistors' at tt is the lower panel of `doc/col_scan.png` (see
+"Column scan").
+
+You can also check the model on the filter alone, one corner a run, with
 
 ```
 python3 -m model.residual_check build/residual/tt --header TT_HEADER --corner tt
 ```
 
 where TT_HEADER is a tt corner header that signoff wrote, such as `build/signoff/apus_mux/spec/model/tt/header.spice`.
-For `--corner ss_cold` or `ff_hot` the script writes that corner's header from the tt one. The netlist is
-`cells/lpf.spice` with `cells/bias.spice`. After the parameter deck it runs `model/decks/lpf_rail.sp`, the
-filter and bias alone: the filter's input is driven from the LNA's rest (vcm_lna) to VSS through 7.8 kOhm
-with 1 us edges, held there for 1 ms, and returned at the break, where settle is high for 10 us through
-1 kOhm. The model starts from the transistors' v1 and `out` at the break. The script prints
-`residual_50us_*` and `residual_150us_*` (the transistors' and the model's residual in mV 50 and 150 us after
-settle falls, and their ratio in dB), and `within_20mv_*_us`, the time after settle falls at which each
-residual first comes within 20 mV. It exits non-zero when ngspice fails, when settle is not where the deck
-put it, when the rail leaves v1 or `out` less than 0.3 V from vcm, and when the two residuals have opposite
-signs. A corner takes about 6 s. The aim is agreement within 3 dB at both times at tt.
+For `--corner ss_cold` or `ff_hot` the script writes that corner's header from the tt one. After the
+parameter deck it runs `model/decks/lpf_rail.sp`, the filter and bias alone: the filter's input is driven
+from the LNA's rest (vcm_lna) to VSS through 7.8 kOhm with 1 us edges, held there for 1 ms, and returned at
+the break, where settle is high for 10 us through 1 kOhm. The script prints `residual_50us_*` and
+`residual_150us_*` (both residuals in mV and their ratio in dB) and `within_20mv_*_us`, the time after settle
+falls at which each residual first comes within 20 mV, and it exits non-zero when ngspice fails, when settle
+is not where the deck put it, when the rail leaves v1 or `out` less than 0.3 V from vcm, or when the two
+residuals have opposite signs. A corner takes about 6 s. This check is not run in CI.
 
 | corner | `out` - vcm at the break | 50 us, transistors and model | 150 us, transistors and model | within 20 mV |
 |---|---|---|---|---|
@@ -304,17 +394,16 @@ signs. A corner takes about 6 s. The aim is agreement within 3 dB at both times 
 | ss_cold | -520.9 mV | -364.5 and -366.1 mV, 0.04 dB | -67.5 and -68.0 mV, 0.07 dB | 172.1 and 173.0 us |
 | ff_hot | -455.8 mV | -199.5 and -202.1 mV, 0.11 dB | +6.92 and +5.77 mV, -1.58 dB | 93.7 and 95.1 us |
 
-The check fails at tt, because 150 us after settle falls is 3 us past the transistors' zero crossing, where
-their residual is only 2.1 mV. Two terms that the model leaves out are of that size. `x` is not left at vcm
-when settle falls, because the break's step through the coupling capacitor moves vcm and the switch injects
-its charge. That leaves `x` 1.3 mV above vcm at tt, 2.3 mV at ss_cold and 0.7 mV at ff_hot. The first OTA also
-slews about 0.9 % faster than I1/C1, because its mirror's output device sits at a larger source-drain
-voltage than its diode. That is why the model comes within 20 mV 0.9 to 1.4 us after the transistors.
-
-With `--rail high` the input goes to VDD instead. The settle switch's drain junction then clamps `x` near
-vcm + 0.5 V, so the return at the break takes `x` far below vcm, and `x` is left 4 to 19 mV below vcm after
-settle. The model still agrees within 0.11 dB at 50 us, but at 150 us it misses by 18 dB at tt and has the
-wrong sign at ss_cold and ff_hot.
+Here the filter starts 0.17 V closer to vcm than in the column's scan, so at tt 150 us after settle falls is
+3 us past the transistors' zero crossing, where their residual is only 2.1 mV, and the signs disagree. Two
+terms that the model leaves out are of that size. `x` is not left at vcm when settle falls, because the
+break's step through the coupling capacitor moves vcm and the switch injects its charge, which leaves `x`
+1.3 mV above vcm at tt, 2.3 mV at ss_cold and 0.7 mV at ff_hot. The first OTA also slews about 0.9 % faster
+than I1/C1, because its mirror's output device sits at a larger source-drain voltage than its diode. That is
+why the model comes within 20 mV 0.9 to 1.4 us after the transistors. With `--rail high` the input goes to
+VDD instead. The settle switch's drain junction then clamps `x` near vcm + 0.5 V, the return at the break
+takes `x` far below vcm, and `x` is left 4 to 19 mV below vcm after settle. The model still agrees within
+0.11 dB at 50 us, but at 150 us it misses by 18 dB at tt and has the wrong sign at ss_cold and ff_hot.
 
 ## Select controller
 

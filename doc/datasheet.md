@@ -347,7 +347,52 @@ degrees on the channel to 77 to 79 degrees, because mo carries the 64 gates and 
 The 64-site controller routes with no violation on a 166 by 166 um die, with 56.96 ns of setup and
 0.160 ns of hold slack at the worse of the slow and fast libraries with a 5 % derate (`flow64`), and
 its testbench and reset test report no failure and no unknown at SITES = 64 (`ctrl64`). The figures at the
-corners' crossings are in `doc/crossings.rst`. The column's scan is not built yet.
+corners' crossings are in `doc/crossings.rst`.
+
+## Column scan
+
+Hold `scan` high on the 64-site controller to record the column's sites in turn, 0 to 63, through the one
+channel. Each visit is timed as on the channel, and the controller keeps the visited site and the next one
+enabled (63 wraps to 0), so a site is fully biased for a whole visit before its own. Sample `out` while
+`valid` is high and tag each sample with the six `site` bits.
+
+| step of a visit | cycles at 10 MHz | time | enabled |
+|---|---|---|---|
+| break | 1 | 0.1 us | the site and the next |
+| make, gate reset high | 80 | 8 us | the same |
+| settle, gate reset low | 20 | 2 us | the same |
+| wait | 4000 (WAIT) | 400 us | the same |
+| record, valid high | 10000 (RECORD) | 1 ms | the same |
+| whole visit | 14101 | 1.41 ms | |
+
+With these defaults each site is recorded for 1 ms every 90.2 ms, a revisit rate of 11.1 Hz. The shortest
+wait that keeps every other tone at or under -60 dB after a visit that ends at the lower rail is 310 us
+over the three corners on the column's mo (the full scan below), so WAIT can be cut to that length, which
+gives a revisit period of 84.5 ms with 1 ms windows and 148.5 ms with 2 ms windows.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| gain, own tone of a measured visit | 2 to 3 kHz, after a rail-driven visit, 1 ms windows | 39.98 | 40.32 | 40.44 | dB | `scan` |
+| largest other tone in a window | against the window's own | | -82.8 | -82.1 | dB | `scan` |
+| a measured site's gate 100 us after its make | enabled one visit ahead | 1.96 | 2.56 | 3.04 | mV | `scan` |
+| supply current while scanning | two sites and the reference fully on | 101.0 | 107.1 | 132.9 | uA | `scan` |
+| shortest wait after a rail-driven visit | 1 ms windows | 210 | 260 | 310 | us | `scan` |
+| filter residual, model against transistors | 50 and 150 us after settle falls, the worse | | 0.76 | 2.46 | dB | `scan` |
+| gain, own tone of every visit, full scan | 1 to 4.5 kHz, 2 ms windows, 64 sites | 39.88 | 40.39 | 40.50 | dB | `make col-scan-full` |
+| largest other tone in a window, full scan | against the window's own | | -90.7 | -81.1 | dB | `make col-scan-full` |
+| a site's gate 100 us after its make, full scan | all 64 sites | 1.95 | 2.77 | 3.24 | mV | `make col-scan-full` |
+| shortest wait after a rail-driven visit, full scan | 2 ms windows | 200 | 260 | 310 | us | `make col-scan-full` |
+
+The `scan` figures come from `signoff sim signoff/apus_col64.toml scan` at tt, ss_cold and ff_hot (typ is
+tt), with the first visit driven to a rail and two measured visits, every cell from its schematic. The
+full-scan figures come from `make col-scan-full`, which runs all 64 visits and site 0 again with 2 ms
+windows at the three corners. Its record, with every visit, is `doc/col_scan_full.rst`.
+
+![The first visits of the column's scan](col_scan.png)
+
+The lower panel shows the filter's residual after the rail-driven visit at tt: the integrators slew back at
+their tail current for about 200 us and then settle with the filter's envelope. The model in
+`model/residual.py` follows the transistors within 0.76 dB at 50 and 150 us after settle falls.
 
 ## Two selects high
 
