@@ -1,6 +1,7 @@
 * col_scan_check
 * Control lines that each column scan deck runs after its transient, once it has set visits, wait_time,
 * record_time, tone_base, tone_step and tones.
+
 * check the operating point at t=0, with settle high, no site selected and every site disabled
 let dev_gp = abs(v(xdut.gp)[0] - v(xdut.vcm_lna)[0])
 let dev_gn = abs(v(xdut.gn)[0] - v(xdut.vcm_lna)[0])

@@ -24,7 +24,6 @@ CURVE_STEP = 2e-6
 REST_TIME = 2e-3
 
 
-
 def read_schedule(path):
     """The deck's schedule: visits, wait and record in seconds, and the tones' base, step and count."""
     if not os.path.isfile(path):

@@ -372,7 +372,7 @@ gives a revisit period of 84.5 ms with 1 ms windows and 148.5 ms with 2 ms windo
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| gain, own tone of a measured visit | 2 to 3 kHz, after a rail-driven visit, 1 ms windows | 39.98 | 40.32 | 40.44 | dB | `scan` |
+| gain, own tone of a measured visit | 3 and 4 kHz, after a rail-driven visit, 1 ms windows | 39.98 | 40.32 | 40.44 | dB | `scan` |
 | largest other tone in a window | against the window's own | | -82.8 | -82.1 | dB | `scan` |
 | a measured site's gate 100 us after its make | enabled one visit ahead | 1.96 | 2.56 | 3.04 | mV | `scan` |
 | supply current while scanning | two sites and the reference fully on | 101.0 | 107.1 | 132.9 | uA | `scan` |
@@ -391,7 +391,7 @@ windows at the three corners. Its record, with every visit, is `doc/col_scan_ful
 ![The first visits of the column's scan](col_scan.png)
 
 The lower panel shows the filter's residual after the rail-driven visit at tt: the integrators slew back at
-their tail current for about 200 us and then settle with the filter's envelope. The model in
+their tail current for about 180 us after the break and then settle with the filter's envelope. The model in
 `model/residual.py` follows the transistors within 0.76 dB at 50 and 150 us after settle falls.
 
 ## Two selects high
