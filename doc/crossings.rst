@@ -475,3 +475,32 @@ settings). Every figure met its row.
 
 The stepped site's crosstalk is highest at ss, 70 C, -77.6 dB against -88.1 dB at ff_hot, and keeps 17.6 dB
 to the -60 dB limit.
+
+The column's ``scan`` bench was run at the two signoff crossings alone, with the same ``--at`` settings,
+every cell from its schematic. Every figure met its row, and the first visit ended 0.82 and 0.81 V below
+vcm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (``scan``)
+     - ss, 70 C, 1.62 V
+     - ff, 70 C, 1.62 V
+   * - own tone's gain, the visit farthest from 40 dB, dB
+     - 40.10
+     - 40.43
+   * - largest other tone in a window, dB
+     - -78.7
+     - -82.0
+   * - largest gate offset 100 us after a make, mV
+     - 2.26
+     - 2.36
+   * - supply current while scanning, uA
+     - 91.4
+     - 125.3
+   * - filter residual, model against transistors, worse of 50 and 150 us, dB
+     - 1.12
+     - 1.68
+   * - shortest wait in 1 ms windows, us
+     - 300
+     - 210
