@@ -504,3 +504,13 @@ vcm.
    * - shortest wait in 1 ms windows, us
      - 300
      - 210
+
+The column's scan was also run once from power-up at tt, ss_cold and ff_hot. Copies of the three run.sp files
+of ``signoff sim signoff/apus_col64.toml scan`` ramp VDD from 0 V in 10 us and release the controller's reset
+at the end of the ramp, 8 us later than the bench, and take half of VDD's last value, not its first, as the
+select threshold for the gate readings. Their operating-point checks at t = 0 report the bias as not up, as
+they must with VDD at 0 V. The copies ran with plain ngspice and signoff's ``.spiceinit``, and ``python3 -m
+benches.col_scan_post`` read each record. The figures match the bench that starts from an operating point:
+gain 40.32, 40.12 and 40.44 dB (unchanged to 0.001 dB), largest other tone -82.8, -83.4 and -83.0 dB, largest
+gate offset 2.54, 2.10 and 3.01 mV, shortest wait 260, 310 and 210 us, and the residual model within 0.91,
+0.67 and 3.09 dB (tt, ss_cold, ff_hot). Only tt is held for the model's row.
