@@ -71,6 +71,25 @@ def fill(template, values):
     return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), template)
 
 
+def run_deck(folder, deck, values, label="model"):
+    """Fill a deck from model/decks, run ngspice on it in a folder and check its log."""
+    with open(os.path.join(DECKS, deck)) as handle:
+        text = fill(handle.read(), values)
+    path = os.path.abspath(os.path.join(folder, "model_" + deck))
+    with open(path, "w") as handle:
+        handle.write(text)
+    log_path = path[:-3] + ".log"
+    print(f"{label}: running ngspice on {os.path.basename(path)}")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path) as handle:
+        errors = ngspice.failures(handle.read())
+    for line in errors:
+        print(f"{label}: ngspice: {line}")
+    if result.returncode != 0 or errors:
+        raise ModelError(f"ngspice failed (exit {result.returncode}), see {log_path}")
+
+
 def op_lines(quantities, path):
     """Control lines that store each (name, expression) and print them all to a file."""
     lines = [f"let {name} = {expression}" for name, expression in quantities]
@@ -138,21 +157,7 @@ class Bench:
 
     def run(self, deck, values):
         """Fill a deck from model/decks, run it in the run folder and check its log."""
-        with open(os.path.join(DECKS, deck)) as handle:
-            text = fill(handle.read(), dict(values, header=self.header, cells=self.cells_path, root=ROOT))
-        path = self.file("model_" + deck)
-        with open(path, "w") as handle:
-            handle.write(text)
-        log_path = path[:-3] + ".log"
-        print(f"model: running ngspice on {os.path.basename(path)}")
-        with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
-        with open(log_path) as handle:
-            errors = ngspice.failures(handle.read())
-        for line in errors:
-            print(f"model: ngspice: {line}")
-        if result.returncode != 0 or errors:
-            raise ModelError(f"ngspice failed (exit {result.returncode}), see {log_path}")
+        run_deck(self.folder, deck, dict(values, header=self.header, cells=self.cells_path, root=ROOT))
 
     def wire_load(self, node, name):
         """The top cell's wire capacitors from a node to VSS, on a node of the block deck."""

@@ -2,18 +2,17 @@
 
 import math
 import os
-import subprocess
 from dataclasses import dataclass, fields
 
 import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.interpolate import PchipInterpolator
 
-from benches.model_bench import SPICEINIT, fill, op_lines
+from benches import model_bench
+from benches.model_bench import SPICEINIT, op_lines
 from model import blocks, ngspice
 from model.errors import ModelError
 
-DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 PORT_LOAD = 1e-12
 RAMP_DELAY = 10e-6
 RAMP_TIME = 1e-3
@@ -278,21 +277,7 @@ def write_spiceinit(folder):
 
 def run_deck(folder, deck, values):
     """Fill a deck from model/decks, run ngspice on it in a folder and check its log."""
-    with open(os.path.join(DECKS, deck)) as handle:
-        text = fill(handle.read(), values)
-    path = os.path.abspath(os.path.join(folder, "model_" + deck))
-    with open(path, "w") as handle:
-        handle.write(text)
-    log_path = path[:-3] + ".log"
-    print(f"residual: running ngspice on {os.path.basename(path)}")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as handle:
-        errors = ngspice.failures(handle.read())
-    for line in errors:
-        print(f"residual: ngspice: {line}")
-    if result.returncode != 0 or errors:
-        raise ModelError(f"ngspice failed (exit {result.returncode}), see {log_path}")
+    model_bench.run_deck(folder, deck, values, "residual")
 
 
 def filter_from(values, lpf, first, second, units, voltage, capacitance):
