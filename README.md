@@ -244,6 +244,8 @@ visit and the windows' fits are as in the CI bench, with the artefact's second s
 
 Every visit holds the scan's rows at every corner. The shortest wait is longest at ss_cold, 310 us, as on the
 channel, so the column's heavier mo does not lengthen it.
+Over 300 mismatch samples at ss_cold the shortest wait of the CI bench reaches 350 us, so WAIT stays at 400 us
+(datasheet, "Column scan").
 
 Enabling a site one visit ahead is not what holds the gate row. On copies of the bench's run folders with
 the controller rebuilt (the artefact's second step at 1.2 ms in those runs), enabling each site only from its

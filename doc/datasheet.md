@@ -367,8 +367,9 @@ enabled (63 wraps to 0), so a site is fully biased for a whole visit before its 
 
 With these defaults each site is recorded for 1 ms every 90.2 ms, a revisit rate of 11.1 Hz. The shortest
 wait that keeps every other tone at or under -60 dB after a visit that ends at the lower rail is 310 us
-over the three corners on the column's mo (the full scan below), so WAIT can be cut to that length, which
-gives a revisit period of 84.5 ms with 1 ms windows and 148.5 ms with 2 ms windows.
+over the three corners on the column's mo (the full scan below). With WAIT at that length the revisit period
+would be 84.5 ms with 1 ms windows and 148.5 ms with 2 ms windows, but mismatch samples at ss_cold need up
+to 350 us, so WAIT stays at 400 us.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -387,6 +388,17 @@ The `scan` figures come from `signoff sim signoff/apus_col64.toml scan` at tt, s
 tt), with the first visit driven to a rail and two measured visits, every cell from its schematic. The
 full-scan figures come from `make col-scan-full`, which runs all 64 visits and site 0 again with 2 ms
 windows at the three corners. Its record, with every visit, is `doc/col_scan_full.rst`.
+
+Over 300 fixed-seed mismatch samples at ss_cold and at ff_hot (the `scan` bench under `signoff sim ...
+--samples 300`, from a configuration outside the tree that holds only that bench and its gain, other-tone and
+gate rows, run once outside CI, every cell from its schematic), every sample held the three rows. The gain
+farthest from 40 dB reads 39.89 to 40.47 dB, the largest other tone -84.3 to -79.8 dB (worst at ss_cold,
+sample 202), and the largest gate offset 2.11 to 3.06 mV (worst at ff_hot, sample 96). The shortest wait in
+1 ms windows reads 290 to 350 us at ss_cold and 200 to 240 us at ff_hot, under the 400 us WAIT, so a WAIT cut
+to the full scan's 310 us would leave the worst ss_cold samples short of it. The supply current while
+scanning reads 126.6 to 137.8 uA at ff_hot. The model's residual row is held at tt alone, and over these
+samples its difference reaches 25.6 dB at ff_hot, where the transistors' residual 150 us after settle falls
+comes as close to zero as 0.84 mV.
 
 ![The first visits of the column's scan](col_scan.png)
 
