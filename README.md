@@ -174,7 +174,7 @@ against 93.2 to 95.8 on the channel, because mo carries the 64 gates and their w
 The column's decks solve with KLU (`.option klu`), which runs them about four times faster than the default
 solver, except `noise`, where KLU breaks `.noise`. The longest column benches are `channel`, about 100 s of
 CPU a corner, and `model`, about 101 s at tt (`signoff sim` at tt, user time). `signoff run
-signoff/apus_col64.toml` takes about 6.5 minutes on 8 cores, and `.ci/run` about 10 minutes in all. Three planted faults are
+signoff/apus_col64.toml` takes about 8 minutes on 8 cores, and `.ci/run` about 11 minutes in all. Three planted faults are
 listed, the third in "Column scan". `tests/faults/enable_on_en.patch` drives the enable switch from `en` instead of its inverter, so
 the 63 disabled sites draw their whole current, and `signoff run` must see `idd` fail with it (283.7 uA at
 tt on a copy). `tests/faults/trickle_off.patch` draws the trickle device off. Every column deck then stops on
