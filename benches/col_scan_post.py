@@ -76,14 +76,6 @@ def tone_index(site, frequencies):
     return site % len(frequencies)
 
 
-def last_rise_before(time, settle, at, threshold):
-    """Time of the last rise of settle before at: the break of a visit."""
-    rises = [moment for moment, sense in scan_post.crossings(time, settle, threshold) if sense == 1 and moment < at]
-    if not rises:
-        raise measure.MeasureError(f"settle does not rise before {at:g} s")
-    return rises[-1]
-
-
 def settled_fit(time, out, frequencies, start, stop):
     """A function of time for the offset and tones fitted over one window, to subtract outside it."""
     time = np.asarray(time, dtype=float)
@@ -238,7 +230,7 @@ def main():
     found = residuals(time, record["out"], fit, fall, RESIDUAL_TIMES)
 
     # compare it with the model, started from v1 and out at the break
-    brk = last_rise_before(time, record["settle"], fall, threshold)
+    brk = scan_post.last_edge_before(time, record["settle"], fall, threshold, 1)
     state = (float(np.interp(brk, time, record["v1"])), float(np.interp(brk, time, record["out"])))
     delays = [fall - brk + delay for delay in RESIDUAL_TIMES]
     curve = [step * CURVE_STEP for step in range(round(CURVE_TIME / CURVE_STEP))]

@@ -62,10 +62,15 @@ def site_at(time, bits, at, threshold):
 
 def last_fall_before(time, settle, at, threshold):
     """Time of the last fall of settle before at."""
-    falls = [moment for moment, sense in crossings(time, settle, threshold) if sense == -1 and moment < at]
-    if not falls:
-        raise measure.MeasureError(f"settle does not fall before {at:g} s")
-    return falls[-1]
+    return last_edge_before(time, settle, at, threshold, -1)
+
+
+def last_edge_before(time, settle, at, threshold, direction):
+    """Time of the last fall (direction -1) or rise (+1) of settle before at."""
+    edges = [moment for moment, sense in crossings(time, settle, threshold) if sense == direction and moment < at]
+    if not edges:
+        raise measure.MeasureError(f"settle does not {'fall' if direction == -1 else 'rise'} before {at:g} s")
+    return edges[-1]
 
 
 def leak(time, out, own, start, stop, frequencies=FREQUENCIES):

@@ -217,3 +217,11 @@ def test_refitted_wait_takes_the_worst_window_at_each_wait():
 def test_refitted_wait_needs_a_fall_for_each_window():
     with pytest.raises(measure.MeasureError):
         scan_post.refitted_wait([(400e-6, 2.4e-3)], [], lambda index, start, stop: -70.0)
+
+
+def test_last_edge_before_takes_the_latest_rise():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    settle = [1.0, 0.0, 1.0, 1.0, 0.0, 1.0, 1.0]
+    assert scan_post.last_edge_before(time, settle, 5.9, 0.5, 1) == pytest.approx(4.5)
+    with pytest.raises(measure.MeasureError, match="rise"):
+        scan_post.last_edge_before(time, settle, 1.2, 0.5, 1)
