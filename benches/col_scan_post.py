@@ -224,8 +224,9 @@ def main():
     print(f"scan_idd_ua = {max(currents) * 1e6:.2f}")
 
     # read the residual of the saturating visit in the visit after it
+    settled = [scan_post.last_fall_before(time, record["settle"], start, threshold) for _, _, start, _ in measured]
     number, site, start, stop = measured[0]
-    fall = scan_post.last_fall_before(time, record["settle"], start, threshold)
+    fall = settled[0]
     fit = settled_fit(time, record["out"], frequencies, start, stop)
     found = residuals(time, record["out"], fit, fall, RESIDUAL_TIMES)
 
@@ -250,8 +251,6 @@ def main():
         print(f"scan_residual_err_db = {max(abs(value) for value in differences):.3f}")
 
     # refit each window started earlier after settle's fall, to find the shortest wait that would have done
-    settled = [scan_post.last_fall_before(time, record["settle"], start, threshold) for _, _, start, _ in measured]
-
     def other_db(index, start, stop):
         return scan_post.leak(time, record["out"], tone_index(measured[index][1], frequencies), start, stop,
                               frequencies)[1]
