@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim check-tools layout picture controllers unit signoff test load-sweep col-scan-full flow plots clean
+.PHONY: all sim check-tools layout picture controllers unit signoff test load-sweep col-scan-full col-ripple flow plots clean
 
 all: test
 
@@ -98,6 +98,10 @@ load-sweep: check-tools layout
 # all 64 visits of the column's scan at every corner with 2 ms windows; outside CI, its summary is committed
 col-scan-full: check-tools layout build/ctrl/col_scan_full.vvp
 	$(PYTHON) -m benches.col_scan_full
+
+# the column under the supply square at every corner and both settle phases; outside CI, its record is committed
+col-ripple: check-tools
+	$(PYTHON) -m benches.col_ripple_full
 
 # controller through the stock OpenROAD flow; signoff runs it as the flow bench
 flow:

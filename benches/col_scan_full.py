@@ -24,15 +24,17 @@ VISIT = re.compile(r"^scan: visit (\d+) site (\d+) from ([-\d.]+) ms, gain ([-\d
 FIGURE = re.compile(r"^(scan_\w+) = (\S+)$")
 
 
-def config_text(source):
-    """The column's configuration up to its first bench, with the full scan as its only bench."""
+def config_text(source, bench=None):
+    """The column's configuration up to its first bench, with one long bench (the full scan unless another
+    is given as its TOML lines) as its only bench."""
     head = source.split("\n[[bench]]", 1)[0]
     if "[library]" not in head or "[[corner]]" not in head:
         raise measure.MeasureError("the column's configuration has no corners or no library ahead of its benches")
     head = head.replace('schematic = "cells/', f'schematic = "{ROOT}/cells/')
-    bench = ["", "[[bench]]", f'name = "{BENCH}"', f'deck = "{ROOT}/benches/col_scan_full.sp"',
-             'post = "python3 -m benches.col_scan_post"', "minutes = 180", ""]
-    return head.rstrip() + "\n" + "\n".join(bench)
+    if bench is None:
+        bench = [f'name = "{BENCH}"', f'deck = "{ROOT}/benches/col_scan_full.sp"',
+                 'post = "python3 -m benches.col_scan_post"', "minutes = 180"]
+    return head.rstrip() + "\n" + "\n".join(["", "[[bench]]"] + bench + [""])
 
 
 def read_post(text):
@@ -127,6 +129,21 @@ def summary(results, failed):
     return "\n".join(lines) + "\n"
 
 
+def run_long(label, folder, bench, bench_lines=None, options=(), jobs=len(CORNERS)):
+    """Write the one-bench configuration into folder and run the bench at every corner side by side with
+    signoff sim, the runs under folder/runs; return signoff's exit status."""
+    os.makedirs(folder, exist_ok=True)
+    with open(CONFIG) as handle:
+        text = config_text(handle.read(), bench_lines)
+    config = os.path.join(folder, "config.toml")
+    with open(config, "w") as handle:
+        handle.write(text)
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(CORNERS), *options, "-j", str(jobs),
+               "--out", os.path.join(folder, "runs")]
+    print(f"{label}: " + " ".join(command))
+    return subprocess.run(command, cwd=ROOT).returncode
+
+
 def main():
     arguments = sys.argv[1:]
     if arguments not in ([], ["--summary"]):
@@ -136,16 +153,7 @@ def main():
 
     # run the three corners side by side, unless only the summary is asked for
     if not arguments:
-        os.makedirs(FOLDER, exist_ok=True)
-        with open(CONFIG) as handle:
-            text = config_text(handle.read())
-        config = os.path.join(FOLDER, "config.toml")
-        with open(config, "w") as handle:
-            handle.write(text)
-        command = ["signoff", "sim", config, BENCH, "--corner", ",".join(CORNERS), "-j", str(len(CORNERS)),
-                   "--out", runs]
-        print("col_scan_full: " + " ".join(command))
-        status = subprocess.run(command, cwd=ROOT).returncode
+        status = run_long("col_scan_full", FOLDER, BENCH)
 
     # read every corner's post log, failures too
     results, failed = {}, {}

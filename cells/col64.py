@@ -53,7 +53,7 @@ def column():
     sites = " ".join(f"o{k}" for k in range(SITES))
     selects = " ".join(f"sel{k}" for k in range(SITES))
     text = ["* column", generated(" from cells/core.spice"),
-            f".subckt column VDD VSS {sites} oref {selects} mo mr gp gn d1 d2 ts", "",
+            f".subckt column VDD VSS {sites} oref ox {selects} mo mr gp gn d1 d2 ts", "",
             "* site gates, the core's slice repeated: select buffers, the gate, its half-size dummies"]
     for site in range(SITES):
         text += slice_lines(template, site) + [""]
@@ -61,19 +61,22 @@ def column():
     text += ["* reference gate, always on, as in the core"] + pick(lines, REFERENCE) + [""]
 
     # off gates on mr
-    text += [f"* {SITES - 1} off gates from oref onto mr, each an unselected slice as mo sees it, so that mo and mr",
-             "* carry the same junctions, overlaps and leakage towards VDD and VSS"]
+    text += [f"* {SITES - 1} off gates onto mr, each an unselected slice as mo sees it, so that mo and mr carry the",
+             "* same junctions, overlaps and leakage towards VDD and VSS",
+             "* Their site side is ox, a disabled dummy site's output, as each off gate on mo has a disabled site's.",
+             "* On oref their wells coupled about 1.8 pF of VDD into the reference path, three times the signal",
+             "* path's supply edges, which the LNA turned into a 33 mV output shift under a 1 MHz supply square."]
     for dummy in range(1, SITES):
         text += [
-            f"xmt{dummy}p oref VDD mr oref sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58",
-            f"xmt{dummy}n oref VSS mr VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58",
+            f"xmt{dummy}p ox VDD mr ox sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58",
+            f"xmt{dummy}n ox VSS mr VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58",
             f"xmd{dummy}p mr VSS mr mr sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 as=1.45 ad=1.45 ps=10.58 pd=10.58",
             f"xmd{dummy}n mr VDD mr VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58"]
     text += [""]
 
     text += ["* LNA input pair, as in the core"] + pick(lines, PAIR) + [""]
-    text += [f"* wire loads: mo and mr run the column, {SITES} sites at {PITCH_UM} um, {WIRE_FF_PER_UM} fF/um",
-             f"cwmo mo VSS {COLUMN_FF}f", f"cwmr mr VSS {COLUMN_FF}f", ".ends"]
+    text += [f"* wire loads: mo, mr and ox run the column, {SITES} sites at {PITCH_UM} um, {WIRE_FF_PER_UM} fF/um",
+             f"cwmo mo VSS {COLUMN_FF}f", f"cwmr mr VSS {COLUMN_FF}f", f"cwox ox VSS {COLUMN_FF}f", ".ends"]
     return "\n".join(text) + "\n"
 
 
@@ -93,8 +96,10 @@ def top(probed=False):
              "xsr gref oref vb VDD gate_reset VDD VSS site",
              "xcref1 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2",
              "xcref2 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2", "",
+             "* dummy site for the off gates on mr, its gate on VSS, disabled on its trickle",
+             "xsx VSS ox vb VSS VSS VDD VSS site", "",
              "* mux and input pair, LNA, low-pass, bias",
-             f"xcol VDD VSS {sites} oref {selects} mo mr gp {pair_gn} d1 d2 ts column",
+             f"xcol VDD VSS {sites} oref ox {selects} mo mr gp {pair_gn} d1 d2 ts column",
              f"xlna mo mr gp {lna_gn} d1 d2 ts settle outl vcm_lna vbt vbo VDD VSS lna",
              "xlpf outl out vcm settle vbf VDD VSS lpf",
              "xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias", "",
@@ -155,6 +160,21 @@ def startup_pins():
     return "\n".join(text) + "\n"
 
 
+def ripple_pins():
+    text = ["* col_ripple_pins", generated(),
+            "* Pins for the ripple run: a request of site 5 from reset as the controller drives it in select mode, with",
+            "* 1 ns edges. en5 rises at the break, 0.1 us ahead of the make at 10 us, gate_reset falls 8 us and settle",
+            "* 10 us after the make. Every other pin stays low."]
+    for k in range(SITES):
+        if k == 5:
+            text += ["vds5 ds5 0 pwl(0 0 10u 0 10.001u {vdd})", "vden5 den5 0 pwl(0 0 9.9u 0 9.901u {vdd})"]
+        else:
+            text += [f"vds{k} ds{k} 0 0", f"vden{k} den{k} 0 0"]
+    text += ["vdgate_reset dgate_reset 0 pwl(0 {vdd} 18u {vdd} 18.001u 0)",
+             "vdsettle dsettle 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)"]
+    return "\n".join(text) + "\n"
+
+
 def probed():
     """The top with gn split at the input pair, in its rig, for the loop bench's probe."""
     cell = top(probed=True).splitlines()[2:]
@@ -173,6 +193,7 @@ OUTPUTS = {
     "benches/col_steady.spice": steady,
     "benches/col_startup_pins.spice": startup_pins,
     "benches/col_probed.spice": probed,
+    "benches/col_ripple_pins.spice": ripple_pins,
 }
 
 

@@ -554,5 +554,6 @@ def test_the_column_in_the_cores_place():
     selected = blocks.between(column, "o3", "mo")
     assert sorted(element.name for element in selected) == ["xt3n", "xt3p"]
     reference = blocks.between(column, "oref", "mr")
-    assert len(reference) == 2 + 2 * 63
+    assert sorted(element.name for element in reference) == ["xtrn", "xtrp"]
+    assert len(blocks.between(column, "ox", "mr")) == 2 * 63
     assert len(blocks.connected(column, "gp")) == len(blocks.connected(column, "gn")) == 4

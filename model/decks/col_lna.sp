@@ -12,8 +12,9 @@ vselected selected level dc 0 ac 0
 rselected selected o3 {{site_resistance}} noisy=0
 rreference level oref {{site_resistance}} noisy=0
 
-* every other site disabled on its trickle
+* every other site disabled on its trickle, and the dummy site of the off gates on mr
 {{other_sites}}
+xsx VSS ox vb VSS VSS VDD VSS site
 {{wire_loads}}
 
 * site 3 selected, every pin through 1 kOhm, settle low
@@ -25,7 +26,7 @@ rsettle settle 0 1k
 * series sources on mo and mr stand for the gates' own noise voltage
 vgate_selected mo_core mo dc 0 ac 0
 vgate_reference mr_core mr dc 0 ac 0
-xcol VDD VSS {{outputs}} oref {{selects}} mo_core mr_core gp gn d1 d2 ts column
+xcol VDD VSS {{outputs}} oref ox {{selects}} mo_core mr_core gp gn d1 d2 ts column
 xlna mo mr gp gn d1 d2 ts settle outl vcm_lna vbt vbo VDD VSS lna
 xlpf outl out vcm settle vbf VDD VSS lpf
 cload out VSS 1p
