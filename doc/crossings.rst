@@ -514,3 +514,32 @@ benches.col_scan_post`` read each record. The figures match the bench that start
 gain 40.32, 40.12 and 40.44 dB (unchanged to 0.001 dB), largest other tone -82.8, -83.4 and -83.0 dB, largest
 gate offset 2.54, 2.10 and 3.01 mV, shortest wait 260, 310 and 210 us, and the residual model within 0.91,
 0.67 and 3.09 dB (tt, ss_cold, ff_hot). Only tt is held for the model's row.
+
+Supply ripple
+-------------
+
+The channel's ``ripple`` bench was run at the two signoff crossings, both settle phases, with the core
+extracted (``signoff sim signoff/apus_mux.toml ripple --corner ss_cold --at temp=70`` and ``--corner ff_hot
+--at vdd=1.62``). Every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 70 C, 1.62 V
+     - ff, 70 C, 1.62 V
+   * - shift, settle 0.2 us after a rising edge, mV
+     - +6.02
+     - +13.05
+   * - shift, settle 0.2 us after a falling edge, mV
+     - -7.23
+     - -5.53
+   * - walk, worse phase, mV/ms
+     - 0.116
+     - 0.249
+   * - content from 300 Hz to 5 kHz at the input, worse phase, uVrms
+     - 0.0060
+     - 0.0240
+
+The column's ``ripple`` bench was not run at the crossings. Its runs take about 41 minutes of CPU at ss_cold,
+and at ff_hot they did not finish.

@@ -380,3 +380,94 @@ bench, which leaves the 1 ms window only 0.34 ms after the step, and out was sti
 limit when the window ended. The eight-site bench has 1.3 ms after the step. Fix: the artefact steps up at
 0.6 ms, and the visit ends 0.79 to 0.81 V below vcm. The shortest wait then rose from 240 to 260 us at tt and
 from 270 to 310 us at ss_cold.
+
+Supply ripple
+-------------
+
+Figures in this section come from ``signoff sim signoff/apus_mux.toml ripple`` at the corner named, core
+extracted, from ``make col-ripple`` (``doc/col_ripple.rst``) and ``benches/col_ripple.sp`` in a copy of
+the configuration, every cell from its schematic, and from decks run once outside CI at ss_cold
+and not kept in the project: copies of the column's ``channel`` deck with a 20 mVpp, 1 MHz square (5 ns
+edges) in series with VDD, and a reduced deck of the reference path alone (bias, reference site with its
+2.57 pF, the reference gate and the 63 off gates on mr, 0.5 pF on mr for C1 and gp). Walks are the slope of
+the difference from the same deck on a quiet supply, from 0.5 to 2.8 ms.
+
+**The column's output walked at about -75 mV/ms under the square, with no current to carry it.** In the
+copy of the column's ``channel`` deck, the reference gate walked at -0.85 to -0.95 mV/ms from every release of its
+gate reset, oref, mr and gp followed it through the follower and C1, the LNA's loop took gn with them, and
+out followed at about 110 times that. The selected gate walked at -0.1 mV/ms and mo barely moved. The square
+was then put on one block's supply at a time, the others on a quiet copy of VDD. The reference site alone
+walked its gate at -4.2 to -5.1 mV/ms, the 64 sites alone at -2.0 to -2.6, the column alone at -0.55, the
+LNA alone at -0.08 and the bias alone at -0.05 mV/ms, the filter alone not at all, and the walks did not add
+up to the -0.85 to -0.95 of all blocks together. The reduced deck walked the reference gate at -4.64 mV/ms, and the same with the
+site's pseudo-resistor removed (-4.64) or its reset switch removed (-5.99). No other device has a DC path to
+the gate, so no device carried the charge. Cause: ngspice's Newton tolerances. Newton stops once each node
+moves by less than reltol times its voltage plus vntol, 1 uV on the gate near 0 V and about 1 mV on oref and
+mr near 1 V, and the small charge error that each step leaves on a floating node adds up over two million
+edges a second. The reduced deck's walk against the tolerances:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol, vntol and others
+     - reference gate walk (mV/ms)
+     - timepoints in 3 ms
+     - CPU (s)
+   * - 1e-3, 1e-6 (defaults)
+     - -4.64
+     - 87,199
+     - 141
+   * - 1e-3, 1e-9
+     - -1.73
+     - 86,833
+     - 173
+   * - 1e-4, 1e-8
+     - -1.26
+     - 131,162
+     - 263
+   * - 1e-5, 1e-6
+     - -1.79
+     - 199,711
+     - 350
+   * - 1e-4, 1e-9
+     - -0.026
+     - 131,687
+     - 288
+   * - 1e-5, 1e-9
+     - -0.005
+     - 199,329
+     - 456
+   * - 1e-5, 1e-9, trtol 700
+     - -0.011
+     - 87,212
+     - 210
+   * - 1e-6, 1e-10, abstol 1e-15
+     - 0.000
+     - 379,638
+     - 875
+
+With the tightest tolerances the gate sits 0.064 mV above its quiet run and stays there. Gear integration
+gave -4.20 mV/ms with the defaults, and the step limit does not enter, which is why the solver's largest step
+changed nothing. Fix: the ripple decks (``benches/ripple_supply.spice``) run with reltol=1e-5 and
+vntol=1e-9, and trtol=700 keeps the truncation limit, and so the number of timepoints, where the defaults
+put it. No device of the channel or the column rectifies the square into a walk. The eight-site channel's
+``ripple`` rows then read a walk of 0.03 to 0.18 mV/ms, and 1.22 to 1.29 mV/ms at ss_cold with the default
+tolerances, so a patch that undid the fix would not fail its row there.
+
+**With the solver fixed, the column's output still sat 32.6 mV below its quiet path** at ss_cold with settle
+0.2 us after a rising edge (``benches/col_ripple.sp`` on the column as it was, against +11.1 mV on the
+channel). Cause: each of the 63 off gates on mr had its n-well and its drain on oref, and with its gate on
+VDD the accumulated channel couples about 29 fF of VDD into oref, about 1.8 pF in all. At each edge of the
+square oref and mr moved by about 4.4 mV (8.9 mVpp on mr in the reduced deck), against 3 mVpp on mo, where
+each off gate's well sits on its own disabled site. The LNA saw the difference at every edge and turned it
+into an offset. Fix: the off gates' site side is ox, the output of a dummy site in ``apus_col64`` with its
+gate on VSS, disabled on its trickle, as each off gate on mo has a disabled site's output. mr then carries
+3.1 mVpp in the reduced deck, and the column's shift reads +2.47 mV at ss_cold and +6.81 mV at tt
+(``doc/col_ripple.rst``). The dummy site draws 1 uA, and ox is held against mr by the decks' fall check.
+
+**The shift follows the square's level when settle falls.** Released in the high half of the square, the
+LNA keeps the charge that gp and gn hold at that instant, and out settles up to 12 mV above its quiet run.
+Released in the low half it settles up to 6 mV below (eight phases in 0.6 ms runs at each corner). The
+``ripple`` rows are held at the worst phase of each sign, settle falling 0.2 us after a rising edge and 0.2
+us after a falling one.
+

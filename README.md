@@ -69,6 +69,9 @@ is given, with the range over the three corners.
 | model minus transistor noise, 300 Hz to 5 kHz | `model` | -1 to 1 dB at tt | -0.005 dB (tt) | |
 | scan of eight sites, each visit's own tone from its electrode source to out, farthest from 40 dB | `scan` | 38 to 42 dB | 40.48 dB (ff_hot) | 40.21 to 40.48 |
 | scan, largest other site's tone in any record window, against that window's own | `scan` | at most -60 dB | -83.35 dB (ff_hot) | -90.90 to -83.35 |
+| out's shift under a 20 mVpp, 1 MHz square on VDD, worse settle phase | `ripple` | at most 40 mV | 11.14 mV (ss_cold) | 4.61 to 11.14 |
+| walk of out under the square | `ripple` | at most 2 mV/ms | 0.178 mV/ms (ff_hot) | 0.026 to 0.178 |
+| content from 300 Hz to 5 kHz under the square, at the input | `ripple` | at most 1 uVrms | 0.0194 uVrms (ff_hot) | 0.0020 to 0.0194 |
 | controller testbench, failed checks | `ctrl` | 0 | 0 | |
 | controller outputs unknown after reset | `ctrl` | 0 | 0 | |
 | controller routing violations | `flow` | 0 | 0 | |
@@ -103,8 +106,10 @@ of the corners, run once outside CI, are in `doc/crossings.rst`.
 `apus_col64` reads 64 sites through the one channel, in select mode. It reuses `site`, `lna`, `lpf` and
 `bias`, and a `column` cell takes the core's role: 64 gate slices onto mo, the core's own slice repeated,
 the always-on reference gate on mr with 63 off gates beside it, and the LNA's input pair. The off gates on
-mr are the unselected slices as mo sees them, from oref, so mo and mr carry the same junctions, overlaps and
-leakage towards both supplies. The cell stays a schematic, with estimated wire loads: mo, mr, vb and
+mr are the unselected slices as mo sees them, each from a disabled site's level as on mo, so mo and mr carry
+the same junctions, overlaps and leakage towards both supplies. Their site side is `ox`, the output of a
+dummy site (`xsx`, its gate on VSS, disabled) in `apus_col64`, and not oref, whose follower would otherwise
+carry their 63 n-wells ("Supply ripple"). The cell stays a schematic, with estimated wire loads: mo, mr, ox, vb and
 gate_reset run the column at a 40 um site pitch and 0.1 fF/um (256 fF), and select and enable line k runs k
 pitches from the column's end. `cells/col64.py` writes `cells/column.spice`, `cells/apus_col64.spice` and the
 column's rig files in `benches/` from `cells/core.spice`. Edit the script and run `python3 cells/col64.py`,
@@ -256,6 +261,62 @@ and raised the largest other tone from -82.2 to -84.0 dB to -73.4 to -74.3 dB. T
 `tests/faults/enable_active_low.patch` writes the first enabled pair active low, so the selected and next
 sites sit on their trickle and the other 62 are fully on, and `signoff run` must see `scan_idd` fail with it
 (283.7 uA at tt on such a copy).
+
+## Supply ripple
+
+The customer's spike detector shares VDD, so the supply carries its clock. The `ripple` bench
+(`benches/ripple.sp`) requests site 5 from reset in select mode and runs the channel twice in one deck, on a
+quiet supply and again with a 20 mVpp, 1 MHz square (5 ns edges) in series with VDD
+(`benches/ripple_supply.spice`, `benches/ripple_runs.spice`). The pins follow the controller's request from
+reset with 1 ns edges (`make` at 10 us, gate_reset falling 8 us and settle 10 us after it), and site 5's
+source carries a 100 uV, 1 kHz tone. The post script (`benches/ripple_post.py`) takes 1 us box means of both
+runs, one period of the square each, and reads their difference:
+
+| figure | printed as | window |
+|---|---|---|
+| shift of out's mean from the quiet run | `ripple_shift_mv` | last 1 ms, ending 5.1 ms after the make |
+| rate at which that difference moves | `ripple_walk_mv_ms` | the same 1 ms, by a straight-line fit |
+| content from 300 Hz to 5 kHz, referred to the input by the quiet run's 1 kHz gain | `ripple_inband_uv` | last 4 ms, after a quadratic baseline |
+
+The shift depends on where in the square settle falls, since the LNA keeps the charge that gp and gn hold
+at that instant. Released in the square's high half, out settles up to 12 mV above its quiet run, in the low
+half up to 6 mV below. The rows hold the bench at the worst phase of each sign, settle falling 0.2 us after
+a rising edge (`square_delay` 0.8 us) and 0.2 us after a falling one (0.3 us), found in a scan of eight
+phases at every corner (`doc/design_notes.rst`, "Supply ripple"). Each run takes about 7 minutes of CPU.
+Every figure below comes from `signoff sim signoff/apus_mux.toml ripple` at each corner with the core
+extracted and the other cells from their schematics:
+
+| figure | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| shift, settle after a rising edge | `ripple_shift` | at most 40 mV | +10.07 | +11.14 | +11.08 |
+| shift, settle after a falling edge | `ripple_shift` | at most 40 mV | -4.61 | -4.87 | -5.67 |
+| walk, worse phase | `ripple_walk` | at most 2 mV/ms | 0.060 | 0.053 | 0.178 |
+| in-band content at the input, worse phase | `ripple_inband` | at most 1 uVrms | 0.0083 | 0.0027 | 0.0194 |
+
+Decks that carry the square need tight Newton tolerances. With ngspice's defaults the floating nodes (site
+gates, gp and gn) take a small charge error at each of the square's two million edges a second, and they
+walk with no current to carry it. In a copy of the column's `channel` deck out walked at -75 mV/ms that way.
+The ripple decks run with reltol=1e-5 and vntol=1e-9, and trtol=700 keeps the number of timepoints where
+the defaults put it.
+
+The column has the same bench, `benches/col_ripple.sp`, with its pins in `benches/col_ripple_pins.spice`.
+One run takes about 41 minutes of CPU at ss_cold, so it runs outside CI: `make col-ripple` runs both phases
+at the three corners side by side and writes `doc/col_ripple.rst`. At tt and ss_cold every run meets the
+channel's three limits, with a shift of at most 6.81 mV, a walk of at most 0.034 mV/ms and at most 0.049
+uVrms in band. At ff_hot Newton needs about 15 iterations a timepoint under these tolerances, about five hours
+a run, and those two runs were stopped unfinished, so the column at ff_hot is not measured. The column's
+rows stand in `signoff/pending` for that reason.
+
+The column's off gates on mr take their site side from a dummy site (`xsx`, gate on VSS, disabled on its
+trickle, 1 uA) rather than from oref. With their wells on oref they coupled about 1.8 pF of VDD into the
+reference path, three times the supply edges that reach mo, and the LNA turned that into a -32.6 mV shift
+of out at ss_cold with settle 0.2 us after a rising edge (a run of `benches/col_ripple.sp` on the column
+without the dummy site, outside the tree). With the dummy site the same run reads +2.47 mV.
+
+A run at 10 MHz (`signoff sim signoff/apus_mux.toml ripple --corner ss_cold --at period=100n --at
+square_delay=80n`, settle 20 ns after a rising edge) takes 47 minutes of CPU, over signoff's 30-minute limit,
+so it was run by hand in its run folder. It reads a shift of +9.04 mV, a walk of 0.046 mV/ms and 0.0061
+uVrms in band on the channel.
 
 ## Drawn core
 

@@ -241,6 +241,44 @@ The slack and violation figures come from the `flow` bench and, for SITES = 64, 
 (the stock OpenROAD flow on sky130hd, timed with extracted parasitics). The area comes from the same flows'
 reports.
 
+## Supply ripple
+
+The channel rejects a digital clock on VDD as well as a 1 kHz tone. With a 20 mVpp, 1 MHz square (5 ns
+edges) in series with VDD, site 5 requested from reset and the same run on a quiet supply subtracted, `out`
+settles to a fixed offset from its quiet path and stays there: it does not walk, and nothing reaches the
+recording band. The offset depends on where in the square settle falls, because the LNA keeps the charge
+that its inputs hold at that instant. It is largest with settle falling 0.2 us after a rising edge (+10 to
++12 mV) and most negative 0.2 us after a falling edge (-5 to -6 mV), in a scan of eight phases. The offset
+lasts until the next settle. The figures come from `signoff run signoff/apus_mux.toml` (`ripple`), core
+extracted, the other cells from their schematics, read over the last 1 ms (shift and walk) and the last 4
+ms (in-band content) of a record that ends 5.1 ms after the make.
+
+| parameter | settle falls | tt | ss_cold | ff_hot | limit | unit |
+|---|---|---|---|---|---|---|
+| shift of out from its quiet path | 0.2 us after a rising edge | +10.07 | +11.14 | +11.08 | 40 | mV |
+| shift of out from its quiet path | 0.2 us after a falling edge | -4.61 | -4.87 | -5.67 | 40 | mV |
+| walk of out | 0.2 us after a rising edge | -0.060 | -0.053 | -0.178 | 2 | mV/ms |
+| walk of out | 0.2 us after a falling edge | +0.026 | +0.029 | +0.099 | 2 | mV/ms |
+| content from 300 Hz to 5 kHz, at the input | 0.2 us after a rising edge | 0.0083 | 0.0027 | 0.0194 | 1 | uVrms |
+| content from 300 Hz to 5 kHz, at the input | 0.2 us after a falling edge | 0.0027 | 0.0020 | 0.0081 | 1 | uVrms |
+
+A 10 MHz square with the same edges, settle falling 20 ns after a rising edge, gives a shift of +9.04 mV, a
+walk of 0.046 mV/ms and 0.0061 uVrms in band at ss_cold (`ripple` with `--at period=100n --at
+square_delay=80n`, run once by hand outside CI, 47 minutes of CPU). At the crossings the shift reads +6.02
+and -7.23 mV at ss, 70 C and +13.05 and -5.53 mV at ff, 70 C, 1.62 V, with walks of at most 0.25 mV/ms and at
+most 0.024 uVrms in band (`signoff sim` with `--at temp=70` and `--at vdd=1.62`).
+
+The 64-site column's figures come from `make col-ripple`, outside CI, every cell from its schematic, and are
+recorded in `doc/col_ripple.rst`. Its ff_hot runs did not finish (about five hours a run), so that corner is
+not measured.
+
+| parameter | settle falls | tt | ss_cold | limit | unit |
+|---|---|---|---|---|---|
+| shift of out from its quiet path | 0.2 us after a rising edge | +6.81 | +2.47 | 40 | mV |
+| shift of out from its quiet path | 0.2 us after a falling edge | +2.14 | +0.97 | 40 | mV |
+| walk of out | either | -0.034 to -0.007 | -0.002 to +0.007 | 2 | mV/ms |
+| content from 300 Hz to 5 kHz, at the input | either | 0.039 | 0.049 | 1 | uVrms |
+
 ## Scan
 
 Hold `scan` high to record every site in turn. The controller starts at site 0 with a break, and each visit
