@@ -134,9 +134,10 @@ Biasing all 65 sites would take 260 uA. Each site therefore has an enable: `en` 
 its current source on, 1 uA, so a disabled site's output stays within 0.1 V of its enabled level. A site
 switched fully off would let its output fall far enough below mo to forward-bias the off gate's drain into
 that site's n-well. The controller enables the selected site, and while scanning also the next one, so the
-column draws 104.1 uA at tt against the channel's 66.0 uA, with the reference site, one selected site and 63
-on their trickle. `apus_mux` ties every `en` high. Every column deck checks at its operating point that no
-site's output sits more than 0.1 V below mo and stops with an error otherwise. It also stops if vcm is below
+column draws 105.2 uA at tt against the channel's 66.0 uA, with the reference site and one selected site
+fully on, and 63 sites and the off gates' dummy site on their trickle. `apus_mux` ties every `en` high.
+Every column deck checks at its operating point that no site's output sits more than 0.1 V below mo, nor
+the dummy site's below mr, and stops with an error otherwise. It also stops if vcm is below
 0.5 V, the sign of an unpowered cell.
 
 The column is judged by `signoff run signoff/apus_col64.toml` (kind models), with the channel's three corners
@@ -150,19 +151,19 @@ cell from its schematic, with the 64-site controller (`apus_ctrl` with SITES = 6
 | gain at 1 kHz, whole column in transient | `channel` | 38 to 42 dB | 40.49 dB (ff_hot) | 40.22 to 40.49 |
 | gain from the electrode source at 1 kHz | `ac` | 38 to 42 dB | 40.49 dB (ff_hot) | 40.22 to 40.49 |
 | upper -3 dB frequency | `ac` | 8 to 13 kHz | 9.15 kHz (ss_cold) | 9.15 to 11.56 |
-| upper -3 dB frequency, 30 mismatch samples at ss_cold and at ff_hot | `ac` | 8 to 13 kHz | 8.80 kHz (ss_cold) | 8.80 to 11.81 |
+| upper -3 dB frequency, 30 mismatch samples at ss_cold and at ff_hot | `ac` | 8 to 13 kHz | 8.71 kHz (ss_cold) | 8.71 to 11.88 |
 | lower -3 dB frequency | `ac` | at most 150 Hz | 2.4 Hz (ff_hot) | 0.72 to 2.4 |
 | noise at the site gate, 300 Hz to 5 kHz | `noise` | at most 8 uVrms | 5.27 uVrms (ff_hot) | 4.73 to 5.27 |
 | model minus transistor noise, 300 Hz to 5 kHz | `model` | -1 to 1 dB at tt | 0.0004 dB (tt) | |
-| supply rejection at 1 kHz | `psrr` | at least 40 dB | 66.7 dB (ss_cold) | 66.7 to 77.9 |
-| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 76.6 dB | 76.6 to 78.5 |
+| supply rejection at 1 kHz | `psrr` | at least 40 dB | 67.0 dB (ss_cold) | 67.0 to 86.8 |
+| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 81.2 dB | 81.2 to 100.6 |
 | crosstalk, all 63 unselected sites in phase at 1 mVpp, 1 kHz | `xtalk` | at most -60 dB | -85.1 dB (ff_hot) | -86.3 to -85.1 |
-| crosstalk from a disabled site whose electrode stepped by -0.3 V | `xtalk_step` | at most -60 dB | -88.1 dB (ff_hot) | -114.8 to -88.1 |
-| supply current at tt, one site selected | `idd` | at most 170 uA | 104.1 uA | |
+| crosstalk from a disabled site whose electrode stepped by -0.3 V | `xtalk_step` | at most -60 dB | -88.1 dB (ff_hot) | -115.5 to -88.1 |
+| supply current at tt, one site selected | `idd` | at most 170 uA | 105.2 uA | |
 | largest fall of a site's output below mo | `idd` | at most 0.1 V | 0.076 V (tt) | 0.069 to 0.076 |
 | gates' offset from rest after the start-up hold, all 65 | `startup` | at most 10 mV | 3.45 mV (ff_hot) | 2.14 to 3.45 |
-| offset of site 5's gate 100 us after its make, enabled at its break | `channel` | at most 10 mV | 3.05 mV (ff_hot) | 2.14 to 3.05 |
-| LNA phase margin with the column's mo, lower of settle low and high | `loop` | at least 60 degrees | 77.2 degrees (ff_hot) | 77.2 to 78.6 |
+| offset of site 5's gate 100 us after its make, enabled at its break | `channel` | at most 10 mV | 3.04 mV (ff_hot) | 2.14 to 3.04 |
+| LNA phase margin with the column's mo, lower of settle low and high | `loop` | at least 60 degrees | 77.0 degrees (ff_hot) | 77.0 to 78.5 |
 | controller at SITES = 64, testbench failures and unknowns after reset | `ctrl64` | 0 | 0, 0 | |
 | controller at SITES = 64, routing violations | `flow64` | 0 | 0 | |
 | controller at SITES = 64, setup and hold slack, 5 % derate | `flow64` | at least 0 ns | 56.96 ns, 0.160 ns | |
@@ -173,15 +174,15 @@ channel's bench. Site 5 is disabled until its break, so the bench also reads its
 make, which the gate reset returns to within the switches' charge injection. In `xtalk_step` site 5's source
 steps by -0.3 V and then carries a 1 mVpp, 1 kHz tone. Its output then sits 0.27 to 0.36 V below mo, and
 the tone is fitted from 1 to 3 ms against the selected site's gain from the same operating point. The LNA
-keeps 94.8 to 95.1 degrees of phase margin with settle low. With settle high it has 77.2 to 78.6 degrees,
+keeps 94.8 to 95.1 degrees of phase margin with settle low. With settle high it has 77.0 to 78.5 degrees,
 against 93.2 to 95.8 on the channel, because mo carries the 64 gates and their wire.
 
 The column's decks solve with KLU (`.option klu`), which runs them about four times faster than the default
 solver, except `noise`, where KLU breaks `.noise`. The longest column benches are `channel`, about 100 s of
 CPU a corner, and `model`, about 101 s at tt (`signoff sim` at tt, user time). `signoff run
-signoff/apus_col64.toml` takes about 8 minutes on 8 cores, and `.ci/run` about 11 minutes in all. Three planted faults are
+signoff/apus_col64.toml` takes about 8 minutes on 8 cores, and `.ci/run` about 17 minutes in all, half of it the channel with its `ripple` bench. Three planted faults are
 listed, the third in "Column scan". `tests/faults/enable_on_en.patch` drives the enable switch from `en` instead of its inverter, so
-the 63 disabled sites draw their whole current, and `signoff run` must see `idd` fail with it (283.7 uA at
+the 63 disabled sites draw their whole current, and `signoff run` must see `idd` fail with it (287.7 uA at
 tt on a copy). `tests/faults/trickle_off.patch` draws the trickle device off. Every column deck then stops on
 its fall check, so no row gets a value, and signoff does not count that as the row failing. It stands in
 `signoff/pending`.
@@ -205,8 +206,8 @@ A visit lasts 14101 cycles, 1.41 ms, so with the default 1 ms record window each
 for 1 ms every 90.2 ms, a revisit rate of 11.1 Hz. The shortest wait that keeps every other tone at or under
 -60 dB after a rail-driven visit on the column's mo is 310 us (see below), and with WAIT at that
 length a site is revisited every 84.5 ms with 1 ms windows and every 148.5 ms with 2 ms
-windows. While scanning the column draws 107.1 uA at tt (100.95 uA at ss_cold and 132.9 uA at ff_hot),
-with the reference site and two sites at 4 uA and 62 on their trickle.
+windows. While scanning the column draws 108.1 uA at tt (101.9 uA at ss_cold and 134.3 uA at ff_hot),
+with the reference site and two sites at 4 uA, and 62 sites and the off gates' dummy site on their trickle.
 
 ![The first visits of the column's scan](doc/col_scan.png)
 
@@ -226,10 +227,10 @@ its schematic:
 | figure | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | own tone's gain, the visit farthest from 40 dB | `scan_gain` | 38 to 42 dB | 40.32 | 40.12 | 40.44 |
-| largest other tone in a window, against the window's own | `scan_other` | at most -60 dB | -82.8 | -82.8 | -82.1 |
-| largest offset of a measured gate 100 us after its make | `scan_gate` | at most 10 mV | 2.56 | 2.13 | 3.04 |
-| supply current while scanning | `scan_idd` | at most 170 uA at tt | 107.1 | 101.0 | 132.9 |
-| model against transistors, filter residual after the rail | `scan_residual_model` | at most 3 dB at tt | 0.76 | 0.59 | 2.46 |
+| largest other tone in a window, against the window's own | `scan_other` | at most -60 dB | -82.7 | -82.6 | -82.3 |
+| largest offset of a measured gate 100 us after its make | `scan_gate` | at most 10 mV | 2.57 | 2.13 | 3.04 |
+| supply current while scanning | `scan_idd` | at most 170 uA at tt | 108.1 | 101.9 | 134.3 |
+| model against transistors, filter residual after the rail | `scan_residual_model` | at most 3 dB at tt | 0.76 | 0.59 | 2.43 |
 | shortest wait in 1 ms windows (printed, not a row) | | | 260 us | 310 us | 210 us |
 
 The figures come from `signoff sim signoff/apus_col64.toml scan` at each corner. Only tt is held for the
@@ -248,7 +249,9 @@ visit and the windows' fits are as in the CI bench, with the artefact's second s
 | ff_hot | 40.50 dB | -81.1 dB | 3.24 mV | 200 us |
 
 Every visit holds the scan's rows at every corner. The shortest wait is longest at ss_cold, 310 us, as on the
-channel, so the column's heavier mo does not lengthen it.
+channel, so the column's heavier mo does not lengthen it. This record was made before the off gates on mr
+took their site side from the dummy site ("Supply ripple"), and it was not run again after that change. The
+CI bench's figures above were.
 Over 300 mismatch samples at ss_cold the shortest wait of the CI bench reaches 350 us, so WAIT stays at 400 us
 (datasheet, "Column scan").
 
@@ -260,7 +263,7 @@ moves. Leaving the selected site on its trickle and enabling only the next one h
 and raised the largest other tone from -82.2 to -84.0 dB to -73.4 to -74.3 dB. The planted fault
 `tests/faults/enable_active_low.patch` writes the first enabled pair active low, so the selected and next
 sites sit on their trickle and the other 62 are fully on, and `signoff run` must see `scan_idd` fail with it
-(283.7 uA at tt on such a copy).
+(284.7 uA at tt on such a copy).
 
 ## Supply ripple
 
@@ -283,7 +286,7 @@ at that instant. Released in the square's high half, out settles up to 12 mV abo
 half up to 6 mV below. The rows hold the bench at the worst phase of each sign, settle falling 0.2 us after
 a rising edge (`square_delay` 0.8 us) and 0.2 us after a falling one (0.3 us), found in a scan of eight
 phases at every corner (`doc/design_notes.rst`, "Supply ripple"). Each run takes about 7 minutes of CPU.
-Every figure below comes from `signoff sim signoff/apus_mux.toml ripple` at each corner with the core
+Every figure below comes from `signoff run signoff/apus_mux.toml` (the same as `signoff sim` of `ripple`) with the core
 extracted and the other cells from their schematics:
 
 | figure | row | limit | tt | ss_cold | ff_hot |
@@ -346,7 +349,8 @@ runs the benches behind the datasheet's curves at every corner and redraws them 
 `signoff` and the Makefile do (`python3 -m benches.ctrl`, `python3 -m model.overload`, `python3 -m flow.run`),
 and the tests with `python3 -m pytest -q tests`.
 `make load-sweep` runs `ac` at each corner with 1 to 50 pF on `out`. `make col-scan-full` runs the column's full
-scan at every corner and rewrites `doc/col_scan_full.rst` ("Column scan").
+scan at every corner and rewrites `doc/col_scan_full.rst` ("Column scan"). `make col-ripple` runs the column
+under the supply square and rewrites `doc/col_ripple.rst` ("Supply ripple").
 
 The project needs ngspice 45 with its XSPICE `d_cosim` support for Icarus, Icarus Verilog (`iverilog` and
 `vvp`), Yosys with its slang front end, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic with the
@@ -429,7 +433,7 @@ model's is taken from its own rest. Opposite signs give no figure, so the row fa
 |---|---|---|---|
 | tt | -544.3 and -531.3 mV | -136.4 and -148.9 mV | 0.76 dB |
 | ss_cold | -584.9 and -577.6 mV | -241.6 and -258.6 mV | 0.59 dB |
-| ff_hot | -481.9 and -464.3 mV | -13.3 and -17.6 mV | 2.46 dB |
+| ff_hot | -482.0 and -464.3 mV | -13.3 and -17.6 mV | 2.43 dB |
 
 These figures come from `signoff sim signoff/apus_col64.toml scan` at each corner, every cell from its
 schematic. The model's curve against the transistors' at tt is the lower panel of `doc/col_scan.png` (see

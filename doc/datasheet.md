@@ -358,19 +358,19 @@ selected site enabled and the other 63 disabled. Minimum and maximum are taken o
 | gain, electrode source to out | 1 kHz | 40.22 | 40.39 | 40.49 | dB | `ac` |
 | gain, whole column in transient | 100 uV at 1 kHz after a change from site 4 to site 5, 64-site controller in `d_cosim` | 40.22 | 40.39 | 40.49 | dB | `channel` |
 | upper -3 dB frequency | 1 pF on out | 9.15 | 10.21 | 11.56 | kHz | `ac` |
-| upper -3 dB frequency, 30 mismatch samples | ss_cold and ff_hot | 8.80 | | 11.81 | kHz | `ac` |
+| upper -3 dB frequency, 30 mismatch samples | ss_cold and ff_hot | 8.71 | | 11.88 | kHz | `ac` |
 | lower -3 dB frequency | default gmin | 0.72 | 0.83 | 2.43 | Hz | `ac` |
 | noise at the site gate, 300 Hz to 5 kHz | electrolyte excluded | 4.73 | 4.91 | 5.27 | uVrms | `noise` |
 | model noise minus transistor noise, 300 Hz to 5 kHz | tt | | 0.0004 | | dB | `model` |
-| supply rejection from VDD, input-referred | 1 kHz | 66.7 | 77.9 | 77.9 | dB | `psrr` |
-| supply rejection, 20 mismatch samples | 1 kHz, tt | 76.6 | | 78.5 | dB | `psrr` |
+| supply rejection from VDD, input-referred | 1 kHz | 67.0 | 86.8 | 86.8 | dB | `psrr` |
+| supply rejection, 20 mismatch samples | 1 kHz, tt | 81.2 | | 100.6 | dB | `psrr` |
 | crosstalk, all 63 unselected sites in phase | 1 mVpp, 1 kHz | -86.3 | -86.3 | -85.1 | dB | `xtalk` |
-| crosstalk from a disabled site stepped by -0.3 V | 1 mVpp, 1 kHz | -114.8 | -97.0 | -88.1 | dB | `xtalk_step` |
-| supply current | idle, one site selected, 63 disabled | | 104.1 | | uA | `idd` |
+| crosstalk from a disabled site stepped by -0.3 V | 1 mVpp, 1 kHz | -115.5 | -97.0 | -88.1 | dB | `xtalk_step` |
+| supply current | idle, one site selected, 63 disabled | | 105.2 | | uA | `idd` |
 | largest fall of a site's output below mo | operating point | 0.069 | 0.076 | 0.076 | V | `idd` |
 | gates' offset from rest after the start-up hold | all 65 gates | 2.14 | 2.59 | 3.45 | mV | `startup` |
-| a site's gate 100 us after its make | enabled at its break | 2.14 | 2.58 | 3.05 | mV | `channel` |
-| LNA phase margin, lower of settle low and high | with the column's mo | 77.2 | 78.6 | 78.6 | degrees | `loop` |
+| a site's gate 100 us after its make | enabled at its break | 2.14 | 2.59 | 3.04 | mV | `channel` |
+| LNA phase margin, lower of settle low and high | with the column's mo | 77.0 | 78.5 | 78.5 | degrees | `loop` |
 
 The fall of a disabled site's output below mo depends on the matching of its follower and current source
 against the selected site's. Over 300 fixed-seed mismatch samples of the column's operating point (a deck
@@ -378,8 +378,8 @@ outside the tree that holds only the operating point and the column's fall check
 `--samples 300`, every cell from its schematic), the largest fall of the 64 sites reads 0.0700 to 0.0725 V
 at ss_cold and 0.0699 to 0.0748 V at ff_hot, against the 0.1 V guard, and no sample stopped on it.
 
-The column draws 104.1 uA at tt against the channel's 66.0 uA: the reference site and the selected
-site at 4 uA, 63 sites at 1 uA, and the LNA, filter and bias as on the channel. All 65 sites fully biased
+The column draws 105.2 uA at tt against the channel's 66.0 uA: the reference site and the selected
+site at 4 uA, 63 sites and the off gates' dummy site at 1 uA, and the LNA, filter and bias as on the channel. All 65 sites fully biased
 would draw about 260 uA, over the 170 uA limit. The LNA's phase margin with settle high falls from 93 to 96
 degrees on the channel to 77 to 79 degrees, because mo carries the 64 gates and their wire.
 The 64-site controller routes with no violation on a 166 by 166 um die, with 56.96 ns of setup and
@@ -412,11 +412,11 @@ to 350 us, so WAIT stays at 400 us.
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | gain, own tone of a measured visit | 3 and 4 kHz, after a rail-driven visit, 1 ms windows | 39.98 | 40.32 | 40.44 | dB | `scan` |
-| largest other tone in a window | against the window's own | | -82.8 | -82.1 | dB | `scan` |
+| largest other tone in a window | against the window's own | | -82.7 | -82.3 | dB | `scan` |
 | a measured site's gate 100 us after its make | enabled one visit ahead | 1.96 | 2.56 | 3.04 | mV | `scan` |
-| supply current while scanning | two sites and the reference fully on | 101.0 | 107.1 | 132.9 | uA | `scan` |
+| supply current while scanning | two sites and the reference fully on | 101.9 | 108.1 | 134.3 | uA | `scan` |
 | shortest wait after a rail-driven visit | 1 ms windows | 210 | 260 | 310 | us | `scan` |
-| filter residual, model against transistors | 50 and 150 us after settle falls, the worse | | 0.76 | 2.46 | dB | `scan` |
+| filter residual, model against transistors | 50 and 150 us after settle falls, the worse | | 0.76 | 2.43 | dB | `scan` |
 | gain, own tone of every visit, full scan | 1 to 4.5 kHz, 2 ms windows, 64 sites | 39.88 | 40.39 | 40.50 | dB | `make col-scan-full` |
 | largest other tone in a window, full scan | against the window's own | | -90.7 | -81.1 | dB | `make col-scan-full` |
 | a site's gate 100 us after its make, full scan | all 64 sites | 1.95 | 2.77 | 3.24 | mV | `make col-scan-full` |
