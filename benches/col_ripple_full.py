@@ -3,7 +3,6 @@
 import glob
 import math
 import os
-import re
 import sys
 
 import measure
@@ -17,9 +16,9 @@ PHASES = {"0.8u": "0.2 us after a rising edge", "0.3u": "0.2 us after a falling 
 BENCH = "ripple_full"
 COMMAND = "make col-ripple"
 
-# the ripple rows, as (printed figure, most)
+# the ripple rows, as (printed figure, most), and the signed figures the record shows
 LIMITS = {"ripple_shift_mv": 40.0, "ripple_walk_mv_ms": 2.0, "ripple_inband_uv": 1.0}
-FIGURE = re.compile(r"^(ripple_\w+) = (\S+)$")
+SHOWN = ["ripple_gain_db", "ripple_shift_signed_mv", "ripple_walk_signed_mv_ms"]
 
 
 def bench_lines():
@@ -29,21 +28,10 @@ def bench_lines():
 
 def read_post(text):
     """The ripple figures printed in one run's post log."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise measure.MeasureError(f"unreadable figure line '{line}'") from None
+    figures = measure.figures_from_log(text, list(LIMITS) + SHOWN)
+    for name, value in figures.items():
         if not math.isfinite(value):
-            raise measure.MeasureError(f"a value that is not finite on '{line}'")
-        figures[match.group(1)] = value
-    missing = [name for name in LIMITS if name not in figures]
-    if missing:
-        raise measure.MeasureError(f"the post log has no {', '.join(missing)}")
+            raise measure.MeasureError(f"{name} is not finite")
     return figures
 
 
