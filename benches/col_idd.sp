@@ -8,9 +8,9 @@ apus_col64 idd: supply current, idle with one site selected, from a transient
 .option klu
 
 .control
-* check the operating point
+* check the operating point and print fall_v, which the row trickle_fall holds, without col_check's stop
 op
-.include benches/col_check.spice
+.include benches/col_fall.spice
 
 tran 1u 300u
 meas tran idd_avg avg i(vdd) from=200u to=300u

@@ -339,8 +339,10 @@ top bit.
 **The first planted enable fault was not counted as caught.** With the trickle device drawn off
 (``tests/faults/trickle_off.patch``), a disabled site falls 0.31, 0.44 and 0.14 V below mo at tt, ss_cold
 and ff_hot, and every column deck stops with an error on its fall check, as it must. No row then gets a
-value, and signoff counts a fault only when a row goes from pass to fail with a figure. The fault stays
-planted and is listed in ``signoff/pending``. A second fault, ``tests/faults/enable_on_en.patch``, drives
+value, and signoff counts a fault only when a row goes from pass to fail with a figure. Fix: the ``idd``
+deck, which carries ``trickle_fall``, prints the fall without stopping on it (``benches/col_fall.spice``),
+and every other deck keeps the stop (``benches/col_check.spice``). With the fault, ``trickle_fall`` reads
+0.305 V at tt (``signoff sim signoff/apus_col64.toml idd`` on a patched copy). A second fault, ``tests/faults/enable_on_en.patch``, drives
 the enable switch from ``en`` instead of its inverter, which keeps every fall under the guard and lifts the
 column's supply current to 283.7 uA at tt, so ``idd`` fails with a figure.
 

@@ -128,8 +128,9 @@ the drawn blocks, and D2 and D3 from the same review.
      - Serious
      - A disabled site keeps a trickle of a quarter of its current, so its source moves about 0.07 V, and
        the column's decks stop if a disabled output is more than 0.1 V below mo.
-     - Every column deck checks the sites' outputs against mo at its operating point and stops with an
-       error over 0.1 V. ``trickle_fall`` holds the largest fall at every corner (``idd``), ``xtalk_1k``
+     - Every column deck but ``idd`` checks the sites' outputs against mo at its operating point and stops
+       with an error over 0.1 V. ``trickle_fall`` holds the largest fall at every corner (``idd``, which
+       prints it without stopping, so that the row reads it), ``xtalk_1k``
        drives all 63 disabled sites in phase (``xtalk``), both in ``signoff/apus_col64.toml``. The planted
        fault ``trickle_off`` draws the trickle device off and must fail ``trickle_fall``
    * - C4

@@ -137,7 +137,8 @@ that site's n-well. The controller enables the selected site, and while scanning
 column draws 105.2 uA at tt against the channel's 66.0 uA, with the reference site and one selected site
 fully on, and 63 sites and the off gates' dummy site on their trickle. `apus_mux` ties every `en` high.
 Every column deck checks at its operating point that no site's output sits more than 0.1 V below mo, nor
-the dummy site's below mr, and stops with an error otherwise. It also stops if vcm is below
+the dummy site's below mr, and stops with an error otherwise (`benches/col_check.spice`). The `idd` deck
+prints the largest fall instead, which `trickle_fall` holds. It also stops if vcm is below
 0.5 V, the sign of an unpowered cell.
 
 The column is judged by `signoff run signoff/apus_col64.toml` (kind models), with the channel's three corners
@@ -183,9 +184,9 @@ CPU a corner, and `model`, about 101 s at tt (`signoff sim` at tt, user time). `
 signoff/apus_col64.toml` takes about 8 minutes on 8 cores, and `.ci/run` about 17 minutes in all, half of it the channel with its `ripple` bench. Three planted faults are
 listed, the third in "Column scan". `tests/faults/enable_on_en.patch` drives the enable switch from `en` instead of its inverter, so
 the 63 disabled sites draw their whole current, and `signoff run` must see `idd` fail with it (287.7 uA at
-tt on a copy). `tests/faults/trickle_off.patch` draws the trickle device off. Every column deck then stops on
-its fall check, so no row gets a value, and signoff does not count that as the row failing. It stands in
-`signoff/pending`.
+tt on a copy). `tests/faults/trickle_off.patch` draws the trickle device off, and `signoff run` must see
+`trickle_fall` fail with it (0.305 V at tt on a copy). The `idd` deck prints `fall_v` for that row and goes on,
+while every other column deck stops on it.
 
 ## Column scan
 
