@@ -282,7 +282,7 @@ offset after settle have no rows.
 
 The ``model`` bench, which simulates the blocks and the channel itself, was run at the same four crossings.
 At ss, 70 C and ff, 70 C it ran through ``signoff sim`` with the same ``--at`` settings. With R and C high
-or low it ran as ``python3 -m benches.model_bench`` from the project root, given the cells and the tt header
+or low it ran as ``python3 -m model.characterise`` from the project root, given the cells and the tt header
 that signoff wrote for its tt run, with the resistor and capacitor files changed to the high or low ones,
 and the same ``.spiceinit``. The model agrees with the channel's ``.noise`` within 0.1 dB at every crossing,
 against the ``model_noise`` row's 1 dB at tt (core extracted, other cells schematic).

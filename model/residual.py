@@ -8,8 +8,8 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.interpolate import PchipInterpolator
 
-from benches import model_bench
-from benches.model_bench import SPICEINIT, op_lines
+from model import characterise
+from model.characterise import SPICEINIT, op_lines
 from model import blocks, ngspice
 from model.errors import ModelError
 
@@ -277,7 +277,7 @@ def write_spiceinit(folder):
 
 def run_deck(folder, deck, values):
     """Fill a deck from model/decks, run ngspice on it in a folder and check its log."""
-    model_bench.run_deck(folder, deck, values, "residual")
+    characterise.run_deck(folder, deck, values, "residual")
 
 
 def filter_from(values, lpf, first, second, units, voltage, capacitance):

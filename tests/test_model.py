@@ -7,7 +7,7 @@ import os
 import numpy as np
 import pytest
 
-from benches import model_bench
+from model import characterise
 from model import blocks, ngspice, noise, overload, recovery
 from model.errors import ModelError
 
@@ -435,7 +435,7 @@ def test_parse_subcircuits():
 def test_reset_switch_noise_vector():
     reset = ngspice.parse_subcircuits(NETLIST)["site"].element("xreset")
     assert reset.nodes == ("g", "gate_reset", "vss", "vss")
-    assert model_bench.vectors_of("xactive", [reset]) == ["onoise.m.xactive.xreset.msky130_fd_pr__nfet_g5v0d10v5"]
+    assert characterise.vectors_of("xactive", [reset]) == ["onoise.m.xactive.xreset.msky130_fd_pr__nfet_g5v0d10v5"]
 
 
 @pytest.mark.parametrize("text", [
@@ -516,17 +516,17 @@ def test_spice_values():
 
 
 def test_fill_a_deck():
-    assert model_bench.fill("r1 a b {{value}} $ {vdd}", {"value": "1k"}) == "r1 a b 1k $ {vdd}"
+    assert characterise.fill("r1 a b {{value}} $ {vdd}", {"value": "1k"}) == "r1 a b 1k $ {vdd}"
     with pytest.raises(ModelError):
-        model_bench.fill("r1 a b {{value}} {{other}}", {"value": "1k"})
+        characterise.fill("r1 a b {{value}} {{other}}", {"value": "1k"})
 
 
 # column
 
 def test_the_channel_is_the_default_top():
-    assert model_bench.top_of([]).name == "apus_mux"
-    assert model_bench.top_of([]).mux == "core"
-    column = model_bench.top_of(["--top", "apus_col64"])
+    assert characterise.top_of([]).name == "apus_mux"
+    assert characterise.top_of([]).mux == "core"
+    column = characterise.top_of(["--top", "apus_col64"])
     assert (column.name, column.mux, column.instance, column.sites) == ("apus_col64", "column", "xcol", 64)
 
 
@@ -534,21 +534,21 @@ def test_the_channel_is_the_default_top():
                                        ["--site", "apus_col64"]])
 def test_top_of_refuses(arguments):
     with pytest.raises(ModelError):
-        model_bench.top_of(arguments)
+        characterise.top_of(arguments)
 
 
 def test_other_sites_of_the_channel_and_the_column():
-    channel_top, column_top = model_bench.TOPS["apus_mux"], model_bench.TOPS["apus_col64"]
-    channel_lines = model_bench.other_sites(channel_top, [0, 7], 7779.0)
+    channel_top, column_top = characterise.TOPS["apus_mux"], characterise.TOPS["apus_col64"]
+    channel_lines = characterise.other_sites(channel_top, [0, 7], 7779.0)
     assert channel_lines == ["r0 level o0 7779 noisy=0", "r7 level o7 7779 noisy=0"]
-    column_lines = model_bench.other_sites(column_top, [n for n in range(64) if n != 3], 7779.0)
+    column_lines = characterise.other_sites(column_top, [n for n in range(64) if n != 3], 7779.0)
     assert len(column_lines) == 63
     assert column_lines[0] == "xs0 VSS o0 vb VSS VSS VDD VSS site"
     assert not any(line.split()[2] == "o3" for line in column_lines)
 
 
 def test_the_column_in_the_cores_place():
-    with open(os.path.join(model_bench.ROOT, "cells", "column.spice")) as handle:
+    with open(os.path.join(characterise.ROOT, "cells", "column.spice")) as handle:
         column = ngspice.parse_subcircuits(handle.read())["column"]
     assert column.ports[:2] == ("vdd", "vss")
     selected = blocks.between(column, "o3", "mo")

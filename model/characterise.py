@@ -55,7 +55,7 @@ def top_of(arguments):
     if not arguments:
         return TOPS["apus_mux"]
     if len(arguments) != 2 or arguments[0] != "--top":
-        raise ModelError(f"usage: python3 -m benches.model_bench [--top {'|'.join(TOPS)}], not {' '.join(arguments)}")
+        raise ModelError(f"usage: python3 -m model.characterise [--top {'|'.join(TOPS)}], not {' '.join(arguments)}")
     if arguments[1] not in TOPS:
         raise ModelError(f"no top named {arguments[1]}, only {', '.join(TOPS)}")
     return TOPS[arguments[1]]

@@ -368,7 +368,7 @@ every failure is on the pending list, and `SIGNOFF FAIL` means that something fa
 | `layout/` | the Magic script that draws the core, and the script that makes its picture |
 | `benches/` | ngspice decks, the electrode model, the controller's wrappers for the channel, regain, scan and column runs, and the scripts that turn records into figures; the column's decks are `col_*` |
 | `measure.py` | the measurements shared by the benches' scripts, the model, the datasheet's curves and the tests |
-| `model/` | the Python model of the channel's noise, overload recovery and the filter's residual after a rail, with its block decks in `model/decks/` |
+| `model/` | the Python model of the channel's noise, overload recovery and the filter's residual after a rail, with the block characterisation that feeds it (`model/characterise.py`) and its decks in `model/decks/` |
 | `rtl/` | the select controller `apus_ctrl` |
 | `tb/` | the controller's testbench, reference model and reset test |
 | `flow/` | the controller's OpenROAD flow: configuration, constraints and the script that runs and times it |
@@ -386,7 +386,7 @@ the bias. It integrates them over 1 to 300 Hz and 300 Hz to 5 kHz and prints eac
 electrode step. Every function takes its parameters as arguments (the dataclasses `Site`, `Lna` and
 `Channel`), so you can also evaluate a design point of your own.
 
-The `model` bench (`benches/model_bench.py`) takes those parameters from short simulations of the blocks at
+The `model` bench runs `model/characterise.py`, which takes those parameters from short simulations of the blocks at
 the corner being run (`model/decks/`): operating points, each device's noise current from block `.noise`,
 the gates' noise, the pseudo-resistors' I-V, and the LNA's and filter's transfers. It never reads the
 channel's own noise result. It then runs the channel's `.noise` and prints `noise_err_db`, the model's noise
