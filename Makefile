@@ -14,27 +14,29 @@ check-tools:
 	done
 	@echo "tools: ngspice, magic, iverilog, vvp, yosys, openroad, signoff and $(PYTHON) found"
 
-# drawn core; Magic exits 0 after a script error, so the GDS is removed first and checked after
-layout: build/layout/core.gds
+# drawn blocks; Magic exits 0 after a script error, so each GDS is removed first and checked after
+DRAWN := core site lna lpf
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+layout: $(LAYOUTS)
 
-# Magic's log goes whole to core.log. Only the script's own lines and error lines are shown, with the
-# log's tail on failure, and a GDS written before an error is removed so that make does not keep it.
-build/layout/core.gds: layout/core.tcl
+# Magic's log goes whole to build/layout/CELL.log. Only the script's own lines and error lines are shown, with
+# the log's tail on failure, and a GDS written before an error is removed so that make does not keep it.
+build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	mkdir -p $(@D)
-	@echo "magic layout/core.tcl >$(@D)/core.log"
+	@echo "magic layout/$*.tcl >$(@D)/$*.log"
 	@status=0; \
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null >$(@D)/core.log 2>&1 || status=1; \
-	grep -Ei -e '^core: ' -e '\<(error|fatal)\>' $(@D)/core.log; \
-	if grep -Eqi '\<(error|fatal)\>' $(@D)/core.log; then status=1; fi; \
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null >$(@D)/$*.log 2>&1 || status=1; \
+	grep -Ei -e '^$*: ' -e '\<(error|fatal)\>' $(@D)/$*.log; \
+	if grep -Eqi '\<(error|fatal)\>' $(@D)/$*.log; then status=1; fi; \
 	test -s $@ || { echo "Error: Magic wrote no $@"; status=1; }; \
 	if [ $$status -ne 0 ]; then \
-	  echo "== last 40 lines of $(@D)/core.log"; tail -n 40 $(@D)/core.log; rm -f $@; exit 1; \
+	  echo "== last 40 lines of $(@D)/$*.log"; tail -n 40 $(@D)/$*.log; rm -f $@; exit 1; \
 	fi
 
-# picture of the drawn core for the README, committed
-picture: build/layout/core.gds
-	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
+# pictures of the drawn blocks for the README and the datasheet, committed
+picture: $(LAYOUTS)
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # controllers for the channel, regain, scan and column runs, loaded by ngspice's d_cosim
 CONTROLLERS := build/ctrl/channel_ctrl.vvp build/ctrl/regain_ctrl.vvp build/ctrl/scan_ctrl.vvp \
