@@ -15,7 +15,7 @@ check-tools:
 	@echo "tools: ngspice, magic, iverilog, vvp, yosys, openroad, signoff and $(PYTHON) found"
 
 # drawn blocks; Magic exits 0 after a script error, so each GDS is removed first and checked after
-DRAWN := core site lna lpf
+DRAWN := core site lna lpf bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 

@@ -339,25 +339,29 @@ and `signoff run signoff/core.toml` must see LVS fail with it.
 
 ## Other drawn blocks
 
-The site, the LNA and the low-pass filter are drawn by `layout/site.tcl`, `layout/lna.tcl` and
-`layout/lpf.tcl`, which `make layout` runs beside the core's script, each device from the kit's generators.
+The site, the LNA, the low-pass filter and the bias are drawn by `layout/site.tcl`, `layout/lna.tcl`,
+`layout/lpf.tcl` and `layout/bias.tcl`, which `make layout` runs beside the core's script, each device from the
+kit's generators.
 Each is clean in Magic's and KLayout's DRC and matches in netgen LVS its schematic without the estimated
 wire loads (and, for the LNA, without `xddn`, whose junction the drawn deep n-wells carry). That was shown by
 `signoff run --only drawn` on a configuration per block outside the tree. No configuration in `signoff/`
 holds these layouts yet, so every figure in this README comes from the blocks' schematics with their wire
-loads, and the bias is not drawn.
+loads.
 
 | block | size (um) | area (um^2) | drawn |
 |---|---|---|---|
 | `site` | 124.3 x 15.0 | 1,864.5 | follower as 14 fingers in its own n-well on o, current source as four equal units (one the trickle), pseudo-resistor pair in an n-well on mid, thick-oxide reset; g on a met5 pin; a 38.4 um routing channel for the other sites' o and en lines, with a grounded met3 and met4 line between it and the site; VDD and VSS rails at the top and bottom edges, so mirrored sites abut |
 | `lna` | 340.6 x 180.9 | 61,603 | C1 as a 2 x 6 checkerboard of 30 x 30 MIM units in a ring of 20 dummy units, C2n and C2p at the array's centre, mirror and degeneration resistors interdigitated with dummies, settle switches in deep n-wells on vcm_lna |
 | `lpf` | 123.5 x 124.3 | 15,352 | both integrators mirrored about their tails, pairs and mirrors as ABBA with dummies, the integrating MOS capacitors in a 3 x 3 and a 2 x 2 array, x kept to one short line from the coupling MIM |
+| `bias` | 218.2 x 139.7 | 30,479 | the 1:8 multiplier nfets in a row with xn1 at the centre and dummies at the ends, every copy of xp1 and xp2 in one row about one centroid, each poly string a bank of equal bars with a dummy at each end joined in metal, line sinks interleaved, the start-up device in a ring of its own |
 
 ![The drawn site](doc/site_layout.png)
 
 ![The drawn LNA](doc/lna_layout.png)
 
 ![The drawn low-pass filter](doc/lpf_layout.png)
+
+![The drawn bias](doc/bias_layout.png)
 
 ## Using it
 
@@ -387,7 +391,7 @@ every failure is on the pending list, and `SIGNOFF FAIL` means that something fa
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE file a cell: `site`, `core`, `lna`, `lpf`, `bias`, and the top `apus_mux`, which only connects them; `column` and the top `apus_col64`, written by `cells/col64.py` |
-| `layout/` | the Magic scripts that draw the core, the site, the LNA and the low-pass filter, and the script that makes their pictures |
+| `layout/` | the Magic scripts that draw the core and the four leaf blocks, and the script that makes their pictures |
 | `benches/` | ngspice decks, the electrode model, the controller's wrappers for the channel, regain, scan and column runs, and the scripts that turn records into figures; the column's decks are `col_*` |
 | `measure.py` | the measurements shared by the benches' scripts, the model, the datasheet's curves and the tests |
 | `model/` | the Python model of the channel's noise, overload recovery and the filter's residual after a rail, with the block characterisation that feeds it (`model/characterise.py`) and its decks in `model/decks/` |
