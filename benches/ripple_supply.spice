@@ -14,4 +14,6 @@ vsquare VDD quiet dc 0 pulse(0 0 0 5n 5n 1 2)
 * With the default reltol and vntol, Newton stops up to 1 uV off on the gates and 1 mV off on nodes near
 * 1 V at each of the square's 2 million edges a second, and the site gates, gp and gn walk by up to
 * 1 mV/ms with no current to carry them. trtol keeps the truncation limit where the defaults put it.
-.option reltol=1e-5 vntol=1e-9 trtol=700
+* pivrel=1 makes the solver pivot on the largest entry of each column: with KLU's default of 1e-3 the
+* solve's round-off on the column at ff_hot exceeded vntol, and Newton took about 20 iterations a timepoint.
+.option reltol=1e-5 vntol=1e-9 trtol=700 pivrel=1

@@ -9,10 +9,6 @@ falling edge of the square. The shift and the walk are read over the last 1 ms, 
 after the make, and the in-band content over the last 4 ms, referred to the input by the 1 kHz
 gain. The limits are 40 mV, 2 mV/ms and 1 uVrms.
 
-The run at ff_hot with settle 0.2 us after a rising edge failed: it wrote no post log, so its run did not finish
-
-The run at ff_hot with settle 0.2 us after a falling edge failed: it wrote no post log, so its run did not finish
-
 .. list-table::
    :header-rows: 1
 
@@ -26,29 +22,43 @@ The run at ff_hot with settle 0.2 us after a falling edge failed: it wrote no po
    * - tt
      - 0.2 us after a rising edge
      - 40.39
-     - +6.81
-     - -0.034
-     - 0.0383
+     - +6.80
+     - -0.031
+     - 0.0052
      - none
    * - tt
      - 0.2 us after a falling edge
      - 40.39
      - +2.14
-     - -0.007
-     - 0.0390
+     - -0.004
+     - 0.0034
      - none
    * - ss_cold
      - 0.2 us after a rising edge
      - 40.22
-     - +2.47
-     - -0.002
-     - 0.0493
+     - +2.46
+     - -0.015
+     - 0.0048
      - none
    * - ss_cold
      - 0.2 us after a falling edge
      - 40.22
-     - +0.97
-     - +0.007
-     - 0.0493
+     - +0.96
+     - -0.006
+     - 0.0048
+     - none
+   * - ff_hot
+     - 0.2 us after a rising edge
+     - 40.49
+     - +5.76
+     - -0.316
+     - 0.0707
+     - none
+   * - ff_hot
+     - 0.2 us after a falling edge
+     - 40.49
+     - -2.24
+     - -0.183
+     - 0.0659
      - none
 

@@ -541,5 +541,23 @@ extracted (``signoff sim signoff/apus_mux.toml ripple --corner ss_cold --at temp
      - 0.0060
      - 0.0240
 
-The column's ``ripple`` bench was not run at the crossings. Its runs take about 41 minutes of CPU at ss_cold,
-and at ff_hot they did not finish.
+The column's ``ripple`` bench was run at the two crossings with settle 0.2 us after a rising edge, every
+cell from its schematic (``signoff sim`` of the one-bench configuration that ``make col-ripple`` writes, with
+``--at temp=70`` at ss_cold and ``--at vdd=1.62`` at ff_hot, about an hour of CPU each). Every limit is met.
+The phase with settle after a falling edge was not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 70 C, 1.62 V
+     - ff, 70 C, 1.62 V
+   * - shift, settle 0.2 us after a rising edge, mV
+     - -2.95
+     - +5.83
+   * - walk, mV/ms
+     - +0.035
+     - -0.093
+   * - content from 300 Hz to 5 kHz at the input, uVrms
+     - 0.0028
+     - 0.0110

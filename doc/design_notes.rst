@@ -473,3 +473,63 @@ Released in the low half it settles up to 6 mV below (eight phases in 0.6 ms run
 ``ripple`` rows are held at the worst phase of each sign, settle falling 0.2 us after a rising edge and 0.2
 us after a falling one.
 
+
+**The column's ripple runs at ff_hot stalled in their quiet part.** Under the ripple decks' tolerances, a
+copy of ``benches/col_ripple.sp`` at ff_hot took about 24 Newton iterations a timepoint in its first 20 us,
+and its step was cut, so a whole run would have taken about 5 hours. At tt the same deck took about 10
+iterations a timepoint over 0.3 ms, and about 2.7 with vntol at its default. The circuit was not the cause.
+The same 20 us on ngspice's other solver (Sparse) took 3.7 iterations a timepoint. Cause: KLU pivots only
+where an entry is at least pivrel (1e-3 by default) of its column's largest, and the solve's round-off on
+the column then exceeded vntol = 1e-9 V, so Newton could not meet its own test. Copies of the deck over the
+first 20 us at ff_hot, quiet supply, run four or five at a time on shared cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - solver and options (reltol 1e-5, trtol 700 in each)
+     - iterations
+     - timepoints
+     - CPU (s)
+   * - KLU, vntol 1e-9
+     - 7,059
+     - 293
+     - 40.7
+   * - KLU, vntol 1e-6
+     - 446
+     - 128
+     - 3.1
+   * - KLU, vntol 3e-9
+     - 542
+     - 128
+     - 3.9
+   * - Sparse, vntol 1e-9
+     - 472
+     - 128
+     - 8.0
+   * - KLU, vntol 1e-9, pivrel 0.1
+     - 472
+     - 128
+     - 2.9
+   * - KLU, vntol 1e-9, pivrel 1
+     - 484
+     - 128
+     - 2.7
+
+Fix: the ripple decks set pivrel=1 (``benches/ripple_supply.spice``), so the solver pivots on the largest
+entry of each column. The column's quiet run then takes 2.7 to 2.9 iterations a timepoint at tt and ff_hot
+(0.3 ms copies), and the run with the square on 3.0 to 3.2, at about 29 timepoints a period of the square
+(0.1 ms copies). The channel's
+``ripple`` figures at tt did not move (``signoff sim signoff/apus_mux.toml ripple --corner tt``: shift
++10.07 and -4.61 mV, walk 0.060 mV/ms, in-band content 0.0085 uVrms against 0.0083 before).
+On the column, ``make col-ripple`` then finished every corner, ff_hot included, each run in about an hour of
+CPU, and every run met the three limits (``doc/col_ripple.rst``). At tt and ss_cold the shifts and walks
+moved by at most 0.01 mV and 0.013 mV/ms from the runs before the fix, and the in-band content fell from
+0.039 and 0.049 uVrms to 0.0052 and 0.0048, so most of the earlier figure was the solve's round-off.
+
+**The planted fault on the column's walk row is caught at tt only.** ``tests/faults/ripple_loose_newton.patch``
+takes the ripple decks' solver options out. On patched copies of the column's ripple bench, settle 0.2 us after a
+rising edge, out walked at +2.985 mV/ms at tt, with a shift of +18.94 mV and 1.087 uVrms in band, so the walk and
+in-band rows fail there. At ss_cold it walked at +0.66 mV/ms (shift +4.96 mV, 0.223 uVrms) and at ff_hot at
++0.68 mV/ms (+9.87 mV, 0.281 uVrms), both inside the limits. The column's ``channel`` deck copy that walked at
+-75 mV/ms ran with d_cosim, which holds trtol at 1 and so takes many more timepoints than the ripple deck. The
+patch stays, listed in ``signoff/pending`` with the column's ripple rows, which CI does not run.

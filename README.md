@@ -301,15 +301,27 @@ Decks that carry the square need tight Newton tolerances. With ngspice's default
 gates, gp and gn) take a small charge error at each of the square's two million edges a second, and they
 walk with no current to carry it. In a copy of the column's `channel` deck out walked at -75 mV/ms that way.
 The ripple decks run with reltol=1e-5 and vntol=1e-9, and trtol=700 keeps the number of timepoints where
-the defaults put it.
+the defaults put it. They also set pivrel=1: with KLU's default pivot tolerance, the solve's round-off on the
+column exceeded vntol, and Newton took about 24 iterations a timepoint at ff_hot instead of about 3.
 
 The column has the same bench, `benches/col_ripple.sp`, with its pins in `benches/col_ripple_pins.spice`.
-One run takes about 41 minutes of CPU at ss_cold, so it runs outside CI: `make col-ripple` runs both phases
-at the three corners side by side and writes `doc/col_ripple.rst`. At tt and ss_cold every run meets the
-channel's three limits, with a shift of at most 6.81 mV, a walk of at most 0.034 mV/ms and at most 0.049
-uVrms in band. At ff_hot Newton needs about 15 iterations a timepoint under these tolerances, about five hours
-a run, and those two runs were stopped unfinished, so the column at ff_hot is not measured. The column's
-rows stand in `signoff/pending` for that reason.
+One run takes about an hour of CPU (about 150,000 timepoints with the square on), so it runs outside CI:
+`make col-ripple` runs both phases at the three corners side by side and writes `doc/col_ripple.rst`. Every
+run meets the channel's three limits. The figures below come from that record, every cell from its
+schematic:
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| shift, settle after a rising edge | at most 40 mV | +6.80 | +2.46 | +5.76 |
+| shift, settle after a falling edge | at most 40 mV | +2.14 | +0.96 | -2.24 |
+| walk, worse phase | at most 2 mV/ms | 0.031 | 0.015 | 0.316 |
+| in-band content at the input, worse phase | at most 1 uVrms | 0.0052 | 0.0048 | 0.0707 |
+
+The column's rows stand in `signoff/pending`, since six runs of an hour would take CI far past 30 minutes.
+The planted fault aimed at their walk row, `tests/faults/ripple_loose_newton.patch`, takes the ripple decks'
+solver options out. Run once by hand on patched copies with settle after a rising edge, it walks out at
+2.985 mV/ms at tt, which the row catches, but at only 0.66 and 0.68 mV/ms at ss_cold and ff_hot. At the
+crossings the column meets every limit too (`doc/crossings.rst`).
 
 The column's off gates on mr take their site side from a dummy site (`xsx`, gate on VSS, disabled on its
 trickle, 1 uA) rather than from oref. With their wells on oref they coupled about 1.8 pF of VDD into the

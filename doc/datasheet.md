@@ -269,15 +269,16 @@ and -7.23 mV at ss, 70 C and +13.05 and -5.53 mV at ff, 70 C, 1.62 V, with walks
 most 0.024 uVrms in band (`signoff sim` with `--at temp=70` and `--at vdd=1.62`).
 
 The 64-site column's figures come from `make col-ripple`, outside CI, every cell from its schematic, and are
-recorded in `doc/col_ripple.rst`. Its ff_hot runs did not finish (about five hours a run), so that corner is
-not measured.
+recorded in `doc/col_ripple.rst`.
 
-| parameter | settle falls | tt | ss_cold | limit | unit |
-|---|---|---|---|---|---|
-| shift of out from its quiet path | 0.2 us after a rising edge | +6.81 | +2.47 | 40 | mV |
-| shift of out from its quiet path | 0.2 us after a falling edge | +2.14 | +0.97 | 40 | mV |
-| walk of out | either | -0.034 to -0.007 | -0.002 to +0.007 | 2 | mV/ms |
-| content from 300 Hz to 5 kHz, at the input | either | 0.039 | 0.049 | 1 | uVrms |
+| parameter | settle falls | tt | ss_cold | ff_hot | limit | unit |
+|---|---|---|---|---|---|---|
+| shift of out from its quiet path | 0.2 us after a rising edge | +6.80 | +2.46 | +5.76 | 40 | mV |
+| shift of out from its quiet path | 0.2 us after a falling edge | +2.14 | +0.96 | -2.24 | 40 | mV |
+| walk of out | 0.2 us after a rising edge | -0.031 | -0.015 | -0.316 | 2 | mV/ms |
+| walk of out | 0.2 us after a falling edge | -0.004 | -0.006 | -0.183 | 2 | mV/ms |
+| content from 300 Hz to 5 kHz, at the input | 0.2 us after a rising edge | 0.0052 | 0.0048 | 0.0707 | 1 | uVrms |
+| content from 300 Hz to 5 kHz, at the input | 0.2 us after a falling edge | 0.0034 | 0.0048 | 0.0659 | 1 | uVrms |
 
 ## Scan
 
