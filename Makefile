@@ -21,7 +21,7 @@ layout: $(LAYOUTS)
 
 # Magic's log goes whole to build/layout/CELL.log. Only the script's own lines and error lines are shown, with
 # the log's tail on failure, and a GDS written before an error is removed so that make does not keep it.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	mkdir -p $(@D)
 	@echo "magic layout/$*.tcl >$(@D)/$*.log"

@@ -3,46 +3,7 @@
 set out build/layout
 file mkdir $out
 snap internal
-
-# set the box, corners in um
-proc setbox {x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-}
-
-# paint a rectangle, corners in um
-proc rect {layer x1 y1 x2 y2} {
-    setbox $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# draw a wire between two points on one axis
-proc hwire {layer x1 x2 y width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-# draw vias with enclosure on every side for either wire direction
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# label a port on metal, in the top cell
-proc pin {name layer x y} {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    label $name c $layer
-    port make
-}
+source layout/draw.tcl
 
 # Draw a device from the kit's generator into a cell of its own, placed with its centre at x y. The
 # generator resets the box to the origin, so it can't draw in place. Return the left and right diffusion
@@ -310,12 +271,5 @@ pin VDD m3 -2.0 -4.5
 pair [expr {8 * $slice_width + 6.0}] 3.7
 
 # ---- check and write ----
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "core: [expr {$errors eq "" ? 0 : $errors}] DRC errors in Magic"
-gds write $out/core.gds
-puts "core: wrote $out/core.gds"
+finish core $out
 quit -noprompt

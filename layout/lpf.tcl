@@ -3,39 +3,9 @@
 set out build/layout
 file mkdir $out
 snap internal
+source layout/draw.tcl
 
-# set the box, corners in um
-proc setbox {x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-}
-
-# paint a rectangle, corners in um
-proc rect {layer x1 y1 x2 y2} {
-    setbox [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-# draw a wire between two points on one axis
-proc hwire {layer x1 x2 y width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-# draw vias with enclosure on every side for either wire direction
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+# draw the upper vias
 proc via3 {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -52,25 +22,10 @@ proc tap {x y dir} {
     sky130::mcon_draw $dir
 }
 
-# label a port on metal, in the top cell
-proc pin {name layer x y} {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    label $name c $layer
-    port make
-}
-
-# Draw a device from the kit's generator into a cell of its own and place its centre at x y. The
-# generator resets the box to the origin, so it can't draw in place.
+# place a device in a cell named after its type and parameters
 proc device {type params x y {orient 0}} {
     set name [string map {. p " " _} [join [list [string range $type 13 end] $params] _]]
-    if {[cellname list exists $name] eq "0"} {
-        cellname create $name
-        pushstack $name
-        sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
-        popstack
-    }
-    setbox $x $y $x $y
-    getcell $name $orient child 0 0
+    place $name $type $params $x $y $orient
 }
 
 # Positions inside a generated row of nf fingers centred on x: strip i (0 to nf) and finger j.
@@ -378,12 +333,5 @@ pin VSS m2 $vss_x -30.0
 pin VDD m2 $vdd_x 0.0
 
 # ---- check and write ----
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "lpf: [expr {$errors eq "" ? 0 : $errors}] DRC errors in Magic"
-gds write $out/lpf.gds
-puts "lpf: wrote $out/lpf.gds"
+finish lpf $out
 quit -noprompt

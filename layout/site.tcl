@@ -3,39 +3,9 @@
 set out build/layout
 file mkdir $out
 snap internal
+source layout/draw.tcl
 
-# set the box, corners in um
-proc setbox {x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-}
-
-# paint a rectangle, corners in um
-proc rect {layer x1 y1 x2 y2} {
-    setbox $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# draw a wire between two points on one axis
-proc hwire {layer x1 x2 y width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-# draw vias with enclosure on every side for either wire direction
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+# draw the upper vias
 proc via3 {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
@@ -51,26 +21,6 @@ proc via4 {x y} {
 proc tap {x y} {
     setbox [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     sky130::mcon_draw
-}
-
-# label a port on metal, in the top cell
-proc pin {name layer x y} {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    label $name c $layer
-    port make
-}
-
-# Draw a device from the kit's generator into a cell of its own, placed with its centre at x y. The
-# generator resets the box to the origin, so it can't draw in place.
-proc device {name type x y params} {
-    if {[cellname list exists $name] eq "0"} {
-        cellname create $name
-        pushstack $name
-        sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
-        popstack
-    }
-    setbox $x $y $x $y
-    getcell $name child 0 0
 }
 
 # diffusion strip k of a row of fingers centred at x, counted from the left
@@ -112,22 +62,22 @@ set yvdd [expr {$height - 0.25}]
 
 # ---- devices ----
 # follower: 14 fingers of w=10 l=2, sources (even strips) and ring on o, gates contacted at the top only
-device follower sky130_fd_pr__pfet_01v8 $xf $yf {w 10 l 2 nf 14 botc 0 viagl 100}
+place follower sky130_fd_pr__pfet_01v8 {w 10 l 2 nf 14 botc 0 viagl 100} $xf $yf
 
 # pseudo-resistor pair sharing mid in the centre strip, in a ring on mid
-device pseudo sky130_fd_pr__pfet_01v8 $xr $yp {w 0.42 l 4 nf 2 botc 0}
+place pseudo sky130_fd_pr__pfet_01v8 {w 0.42 l 4 nf 2 botc 0} $xr $yp
 
 # reset switch, p-tap ring on VSS
-device reset sky130_fd_pr__nfet_g5v0d10v5 $xr $yr {w 0.42 l 8 botc 0 viagr 100}
+place reset sky130_fd_pr__nfet_g5v0d10v5 {w 0.42 l 8 botc 0 viagr 100} $xr $yr
 
 # inverter nfet in the substrate
-device inverter_n sky130_fd_pr__nfet_01v8 $xn $yi {w 0.42 l 0.15 viagl 100}
+place inverter_n sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 viagl 100} $xn $yi
 
 # VDD well: inverter pfet, enable switch and the four units of the current source, top left unit xs1
-device inverter_p sky130_fd_pr__pfet_01v8 $xe $yi {w 0.84 l 0.15 guard 0 topc 0}
-device enable sky130_fd_pr__pfet_01v8_lvt $xe $ye {w 4 l 0.35 guard 0 topc 0}
-device source_top sky130_fd_pr__pfet_01v8 $xs $ytop {w 5 l 16 nf 2 guard 0 botc 0}
-device source_bottom sky130_fd_pr__pfet_01v8 $xs $ybot {w 5 l 16 nf 2 guard 0 topc 0}
+place inverter_p sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 guard 0 topc 0} $xe $yi
+place enable sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 guard 0 topc 0} $xe $ye
+place source_top sky130_fd_pr__pfet_01v8 {w 5 l 16 nf 2 guard 0 botc 0} $xs $ytop
+place source_bottom sky130_fd_pr__pfet_01v8 {w 5 l 16 nf 2 guard 0 topc 0} $xs $ybot
 set well [list [expr {$xe - 0.89}] [expr {$ybot - 3.15}] [expr {$xs + 16.86}] [expr {$ytop + 3.15}]]
 setbox {*}$well
 sky130::nwell_draw
@@ -276,12 +226,5 @@ pin VSS m1 [expr {$width - 1.0}] $yvss
 pin VDD m1 [expr {$width - 1.0}] $yvdd
 
 # ---- check and write ----
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "site: [expr {$errors eq "" ? 0 : $errors}] DRC errors in Magic"
-gds write $out/site.gds
-puts "site: wrote $out/site.gds"
+finish site $out
 quit -noprompt

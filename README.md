@@ -403,7 +403,7 @@ every failure is on the pending list, and `SIGNOFF FAIL` means that something fa
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE file a cell: `site`, `core`, `lna`, `lpf`, `bias`, and the top `apus_mux`, which only connects them; `column` and the top `apus_col64`, written by `cells/col64.py` |
-| `layout/` | the Magic scripts that draw the core and the four leaf blocks, and the script that makes their pictures |
+| `layout/` | the Magic scripts that draw the core and the four leaf blocks, the drawing procedures they share (`layout/draw.tcl`), and the script that makes their pictures |
 | `benches/` | ngspice decks, the electrode model, the controller's wrappers for the channel, regain, scan and column runs, and the scripts that turn records into figures; the column's decks are `col_*` |
 | `measure.py` | the measurements shared by the benches' scripts, the model, the datasheet's curves and the tests |
 | `model/` | the Python model of the channel's noise, overload recovery and the filter's residual after a rail, with the block characterisation that feeds it (`model/characterise.py`) and its decks in `model/decks/` |
