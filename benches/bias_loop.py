@@ -13,14 +13,26 @@ OP_TOLERANCE = 10e-6
 LEAST_LOOP_GAIN_DB = 20.0
 
 
+def follower_input(body):
+    """The index and the tokens of the one device of a bias body with its drain on y and its gate on x:
+    xc1 in the schematic, a numbered device in an extracted netlist, which keeps no names."""
+    hits = [n for n, line in enumerate(body[1:], 1)
+            if len(line.split()) >= 6 and [token.lower() for token in line.split()[1:3]] == ["y", "x"]]
+    if len(hits) != 1:
+        raise measure.MeasureError(f"{len(hits)} devices of bias have their drain on y and their gate on x, "
+                                   "expected exactly one (xc1)")
+    hit = hits[0]
+    if hit + 1 < len(body) and body[hit + 1].lstrip().startswith("+"):
+        raise measure.MeasureError(f"the line of xc1 is continued on the next line: '{body[hit]}'")
+    return hit, body[hit].split()
+
+
 def probed_copy(netlist):
     """The bias subcircuit of a netlist, renamed bias_probed, with the gate of xc1 moved from x to xc1g."""
     body = measure.subcircuit(netlist, "bias")
 
-    # find xc1 with its gate on x, and check that the new name is free
-    hit, tokens = measure.element_tokens(body, "xc1")
-    if len(tokens) < 6 or tokens[2].lower() != "x":
-        raise measure.MeasureError(f"xc1 does not have its gate on x: '{body[hit]}'")
+    # find xc1 by its drain and gate, and check that the new name is free
+    hit, tokens = follower_input(body)
     if any(GATE in (t.lower() for t in line.split()) for line in body):
         raise measure.MeasureError(f"the bias subcircuit already uses the name {GATE}")
 

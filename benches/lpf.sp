@@ -19,6 +19,10 @@ rsettle settlesrc settle 1k
 xlpf in out vcm settle vbf VDD VSS lpf
 cload out VSS 1p
 
+* a copy of the integrating capacitors' device, biased as they are at their source, drain and body
+* Read the capacitors' threshold from it, because an extracted filter keeps no device names.
+xcap_copy VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
 .control
 * check the operating point
 op
@@ -28,8 +32,9 @@ if abs(x_offset) > 0.02
 
 end
 let vcap_min_v = min(v(xlpf.v1), v(out))
-let overdrive_c1 = v(xlpf.v1) - @m.xlpf.xc1a.msky130_fd_pr__nfet_01v8[vth]
-let overdrive_c2 = v(out) - @m.xlpf.xc2a.msky130_fd_pr__nfet_01v8[vth]
+let vth_cap = @m.xcap_copy.msky130_fd_pr__nfet_01v8[vth]
+let overdrive_c1 = v(xlpf.v1) - vth_cap
+let overdrive_c2 = v(out) - vth_cap
 let vcap_ov_v = min(overdrive_c1, overdrive_c2)
 echo "vcap_min_v = $&vcap_min_v"
 echo "vcap_ov_v = $&vcap_ov_v"

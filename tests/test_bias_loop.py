@@ -31,6 +31,13 @@ def test_probed_copy_moves_only_the_gate():
     assert copy[1] == original[1] and copy[3:] == original[3:]
 
 
+def test_probed_copy_finds_an_extracted_follower_input_by_its_nodes():
+    extracted = BIAS.replace(XC1, "X40 y x VSS VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 w=2 l=2")
+    copy = bias_loop.probed_copy(extracted).splitlines()
+    assert copy[2] == "X40 y xc1g VSS VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 w=2 l=2"
+    assert copy[3] == BIAS.splitlines()[3]
+
+
 def test_probed_copy_reads_upper_case():
     copy = bias_loop.probed_copy(BIAS.upper())
     assert "XC1 Y xc1g VSS VSS" in copy
@@ -41,6 +48,7 @@ def test_probed_copy_reads_upper_case():
     BIAS.replace(XC1 + "\n", ""),
     BIAS.replace(XC1, XC1 + "\n" + XC1),
     BIAS.replace(XC1, XC1.replace(" x VSS", " y VSS", 1)),
+    BIAS.replace("xc2 ps y x", "xc2 y x ps"),
     BIAS.replace(XC1, XC1 + "\n+ nf=1"),
     BIAS.replace("xrc0 x rc1", "xrc0 x xc1g"),
     BIAS.replace(".ends\n", ""),
