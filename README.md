@@ -71,7 +71,7 @@ is given, with the range over the three corners.
 | scan, largest other site's tone in any record window, against that window's own | `scan` | at most -60 dB | -83.35 dB (ff_hot) | -90.90 to -83.35 |
 | out's shift under a 20 mVpp, 1 MHz square on VDD, worse settle phase | `ripple` | at most 40 mV | 11.14 mV (ss_cold) | 4.61 to 11.14 |
 | walk of out under the square | `ripple` | at most 2 mV/ms | 0.178 mV/ms (ff_hot) | 0.026 to 0.178 |
-| content from 300 Hz to 5 kHz under the square, at the input | `ripple` | at most 1 uVrms | 0.0194 uVrms (ff_hot) | 0.0020 to 0.0194 |
+| content from 300 Hz to 5 kHz under the square, at the input | `ripple` | at most 1 uVrms | 0.0201 uVrms (ff_hot) | 0.0020 to 0.0201 |
 | controller testbench, failed checks | `ctrl` | 0 | 0 | |
 | controller outputs unknown after reset | `ctrl` | 0 | 0 | |
 | controller routing violations | `flow` | 0 | 0 | |
@@ -181,7 +181,7 @@ against 93.2 to 95.8 on the channel, because mo carries the 64 gates and their w
 The column's decks solve with KLU (`.option klu`), which runs them about four times faster than the default
 solver, except `noise`, where KLU breaks `.noise`. The longest column benches are `channel`, about 100 s of
 CPU a corner, and `model`, about 101 s at tt (`signoff sim` at tt, user time). `signoff run
-signoff/apus_col64.toml` takes about 8 minutes on 8 cores, and `.ci/run` about 17 minutes in all, half of it the channel with its `ripple` bench. Three planted faults are
+signoff/apus_col64.toml` takes about 8 minutes on 8 cores, and `.ci/run` about 19 minutes in all, half of it the channel with its `ripple` bench. Three planted faults are
 listed, the third in "Column scan". `tests/faults/enable_on_en.patch` drives the enable switch from `en` instead of its inverter, so
 the 63 disabled sites draw their whole current, and `signoff run` must see `idd` fail with it (287.7 uA at
 tt on a copy). `tests/faults/trickle_off.patch` draws the trickle device off, and `signoff run` must see
@@ -295,7 +295,7 @@ extracted and the other cells from their schematics:
 | shift, settle after a rising edge | `ripple_shift` | at most 40 mV | +10.07 | +11.14 | +11.08 |
 | shift, settle after a falling edge | `ripple_shift` | at most 40 mV | -4.61 | -4.87 | -5.67 |
 | walk, worse phase | `ripple_walk` | at most 2 mV/ms | 0.060 | 0.053 | 0.178 |
-| in-band content at the input, worse phase | `ripple_inband` | at most 1 uVrms | 0.0083 | 0.0027 | 0.0194 |
+| in-band content at the input, worse phase | `ripple_inband` | at most 1 uVrms | 0.0085 | 0.0027 | 0.0201 |
 
 Decks that carry the square need tight Newton tolerances. With ngspice's defaults the floating nodes (site
 gates, gp and gn) take a small charge error at each of the square's two million edges a second, and they

@@ -259,8 +259,8 @@ ms (in-band content) of a record that ends 5.1 ms after the make.
 | shift of out from its quiet path | 0.2 us after a falling edge | -4.61 | -4.87 | -5.67 | 40 | mV |
 | walk of out | 0.2 us after a rising edge | -0.060 | -0.053 | -0.178 | 2 | mV/ms |
 | walk of out | 0.2 us after a falling edge | +0.026 | +0.029 | +0.099 | 2 | mV/ms |
-| content from 300 Hz to 5 kHz, at the input | 0.2 us after a rising edge | 0.0083 | 0.0027 | 0.0194 | 1 | uVrms |
-| content from 300 Hz to 5 kHz, at the input | 0.2 us after a falling edge | 0.0027 | 0.0020 | 0.0081 | 1 | uVrms |
+| content from 300 Hz to 5 kHz, at the input | 0.2 us after a rising edge | 0.0085 | 0.0027 | 0.0201 | 1 | uVrms |
+| content from 300 Hz to 5 kHz, at the input | 0.2 us after a falling edge | 0.0027 | 0.0020 | 0.0080 | 1 | uVrms |
 
 A 10 MHz square with the same edges, settle falling 20 ns after a rising edge, gives a shift of +9.04 mV, a
 walk of 0.046 mV/ms and 0.0061 uVrms in band at ss_cold (`ripple` with `--at period=100n --at
