@@ -360,6 +360,12 @@ wire loads (and, for the LNA, without `xddn`, whose junction the drawn deep n-we
 holds these layouts yet, so every figure in this README comes from the blocks' schematics with their wire
 loads.
 
+Magic's C-only extraction counts the met4-to-met3 overlap above each MIM plate as wiring, on top of the MIM
+device, although the plate lies between the two metals. In the LNA's extraction (`signoff extract` of the
+drawn LNA, on a configuration outside the tree), gn to mo carries 485 fF of wiring beside the six C1 units,
+about 79 fF a unit or 4.3 % of C1, and z to out 77 fF beside Cc. The C1/C2 ratio holds, since C2 gains the
+same share, but the Miller capacitor reads about 4 % high in the extracted loop.
+
 | block | size (um) | area (um^2) | drawn |
 |---|---|---|---|
 | `site` | 124.3 x 15.0 | 1,864.5 | follower as 14 fingers in its own n-well on o, current source as four equal units (one the trickle), pseudo-resistor pair in an n-well on mid, thick-oxide reset; g on a met5 pin; a 38.4 um routing channel for the other sites' o and en lines, with a grounded met3 and met4 line between it and the site; VDD and VSS rails at the top and bottom edges, so mirrored sites abut |
