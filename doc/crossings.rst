@@ -541,10 +541,9 @@ extracted (``signoff sim signoff/apus_mux.toml ripple --corner ss_cold --at temp
      - 0.0060
      - 0.0240
 
-The column's ``ripple`` bench was run at the two crossings with settle 0.2 us after a rising edge, every
-cell from its schematic (``signoff sim`` of the one-bench configuration that ``make col-ripple`` writes, with
-``--at temp=70`` at ss_cold and ``--at vdd=1.62`` at ff_hot, about an hour of CPU each). Every limit is met.
-The phase with settle after a falling edge was not run at the crossings.
+The column's ``ripple`` bench was run at the two crossings at both settle phases, every cell from its
+schematic (``signoff sim`` of the one-bench configuration that ``make col-ripple`` writes, with ``--at
+temp=70`` at ss_cold and ``--at vdd=1.62`` at ff_hot, about an hour of CPU a run). Every limit is met.
 
 .. list-table::
    :header-rows: 1
@@ -555,9 +554,12 @@ The phase with settle after a falling edge was not run at the crossings.
    * - shift, settle 0.2 us after a rising edge, mV
      - -2.95
      - +5.83
-   * - walk, mV/ms
-     - +0.035
-     - -0.093
-   * - content from 300 Hz to 5 kHz at the input, uVrms
-     - 0.0028
-     - 0.0110
+   * - shift, settle 0.2 us after a falling edge, mV
+     - +1.55
+     - -0.93
+   * - walk, rising and falling edge, mV/ms
+     - +0.035, -0.019
+     - -0.093, +0.030
+   * - content from 300 Hz to 5 kHz at the input, rising and falling edge, uVrms
+     - 0.0028, 0.0029
+     - 0.0110, 0.0029

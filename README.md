@@ -321,7 +321,7 @@ The column's rows stand in `signoff/pending`, since six runs of an hour would ta
 The planted fault aimed at their walk row, `tests/faults/ripple_loose_newton.patch`, takes the ripple decks'
 solver options out. Run once by hand on patched copies with settle after a rising edge, it walks out at
 2.985 mV/ms at tt, which the row catches, but at only 0.66 and 0.68 mV/ms at ss_cold and ff_hot. At the
-crossings the column meets every limit too (`doc/crossings.rst`).
+crossings the column meets every limit at both phases (`doc/crossings.rst`).
 
 The column's off gates on mr take their site side from a dummy site (`xsx`, gate on VSS, disabled on its
 trickle, 1 uA) rather than from oref. With their wells on oref they coupled about 1.8 pF of VDD into the
