@@ -317,6 +317,12 @@ def subcircuit(netlist, name):
 def element_tokens(body, element):
     """The index and the tokens of the one line of a subcircuit body that places element."""
     hits = [n for n, line in enumerate(body) if line.split()[:1] and line.split()[0].lower() == element]
+    return only_line(body, hits, element)
+
+
+def only_line(body, hits, element):
+    """The index and the tokens of the one hit among a subcircuit body's lines, which must not be continued;
+    element names what was looked for in the errors."""
     if len(hits) != 1:
         raise MeasureError(f"{element} is on {len(hits)} lines of {body[0].split()[1]}, expected exactly one")
     hit = hits[0]

@@ -18,13 +18,7 @@ def follower_input(body):
     xc1 in the schematic, a numbered device in an extracted netlist, which keeps no names."""
     hits = [n for n, line in enumerate(body[1:], 1)
             if len(line.split()) >= 6 and [token.lower() for token in line.split()[1:3]] == ["y", "x"]]
-    if len(hits) != 1:
-        raise measure.MeasureError(f"{len(hits)} devices of bias have their drain on y and their gate on x, "
-                                   "expected exactly one (xc1)")
-    hit = hits[0]
-    if hit + 1 < len(body) and body[hit + 1].lstrip().startswith("+"):
-        raise measure.MeasureError(f"the line of xc1 is continued on the next line: '{body[hit]}'")
-    return hit, body[hit].split()
+    return measure.only_line(body, hits, "xc1 (drain on y, gate on x)")
 
 
 def probed_copy(netlist):

@@ -1,8 +1,5 @@
 # bias layout
 
-set out build/layout
-file mkdir $out
-snap internal
 source layout/draw.tcl
 
 # draw the upper vias
@@ -256,5 +253,5 @@ dict for {net ys} $reach {
 }
 
 # ---- check and write ----
-finish bias $out $banks
+finish bias $banks
 quit -noprompt

@@ -1,8 +1,5 @@
 # core layout
 
-set out build/layout
-file mkdir $out
-snap internal
 source layout/draw.tcl
 
 # Draw a device from the kit's generator into a cell of its own, placed with its centre at x y. The
@@ -271,5 +268,5 @@ pin VDD m3 -2.0 -4.5
 pair [expr {8 * $slice_width + 6.0}] 3.7
 
 # ---- check and write ----
-finish core $out
+finish core
 quit -noprompt

@@ -1,5 +1,10 @@
 # drawing procedures
 
+# write into build/layout, on Magic's internal grid
+set out build/layout
+file mkdir $out
+snap internal
+
 # set the box, corners in um
 proc setbox {x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -60,10 +65,11 @@ proc place {name type params x y {orient ""}} {
     getcell $name {*}$orient child 0 0
 }
 
-# Count the top cell's errors in Magic's full rules, then write its GDS into folder. Redraw the resistor
+# Count the top cell's errors in Magic's full rules, then write its GDS into build/layout. Redraw the resistor
 # banks given (cell name, then the generator's parameters) before writing: after a DRC run Magic writes
 # the bars without their RPM implant, and LVS then reads them as generic poly.
-proc finish {cell folder {banks {}}} {
+proc finish {cell {banks {}}} {
+    global out
     select top cell
     drc style drc(full)
     drc check
@@ -78,6 +84,6 @@ proc finish {cell folder {banks {}}} {
         popstack
     }
     select top cell
-    gds write $folder/$cell.gds
-    puts "$cell: wrote $folder/$cell.gds"
+    gds write $out/$cell.gds
+    puts "$cell: wrote $out/$cell.gds"
 }

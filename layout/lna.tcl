@@ -1,8 +1,5 @@
 # lna layout
 
-set out build/layout
-file mkdir $out
-snap internal
 source layout/draw.tcl
 
 # draw the upper vias
@@ -412,5 +409,5 @@ foreach {xa xb name} [list $m1 $m2 vbt $m3 $m4 vbo] {
 }
 
 # ---- check and write ----
-finish lna $out $banks
+finish lna $banks
 quit -noprompt

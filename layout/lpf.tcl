@@ -1,8 +1,5 @@
 # lpf layout
 
-set out build/layout
-file mkdir $out
-snap internal
 source layout/draw.tcl
 
 # draw the upper vias
@@ -333,5 +330,5 @@ pin VSS m2 $vss_x -30.0
 pin VDD m2 $vdd_x 0.0
 
 # ---- check and write ----
-finish lpf $out
+finish lpf
 quit -noprompt

@@ -1,8 +1,5 @@
 # site layout
 
-set out build/layout
-file mkdir $out
-snap internal
 source layout/draw.tcl
 
 # draw the upper vias
@@ -226,5 +223,5 @@ pin VSS m1 [expr {$width - 1.0}] $yvss
 pin VDD m1 [expr {$width - 1.0}] $yvdd
 
 # ---- check and write ----
-finish site $out
+finish site
 quit -noprompt
