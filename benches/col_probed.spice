@@ -154,7 +154,12 @@ cwo63 o63 VSS 25f
 cwor oref VSS 25f
 cwvb vb VSS 256f
 cwgr gate_reset VSS 256f
-cwol outl VSS 20f
+cwgn gn_lna VSS 20f
+cwgp gp VSS 20f
+cwd1 d1 VSS 20f
+cwd2 d2 VSS 20f
+cwts ts VSS 20f
+cwol outl VSS 50f
 cwsel0 sel0 VSS 10f
 cwen0 en0 VSS 10f
 cwsel1 sel1 VSS 14f
@@ -283,6 +288,9 @@ cwsel62 sel62 VSS 258f
 cwen62 en62 VSS 258f
 cwsel63 sel63 VSS 262f
 cwen63 en63 VSS 262f
+
+* deep n-well of the LNA's settle switches, about 7 x 6 um on vcm_lna, to the substrate
+xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26
 .ends
 
 * The column as a user connects it: an electrode model on every site, the bath through its reference

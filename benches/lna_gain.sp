@@ -31,6 +31,8 @@ xbt vbt vbt VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=2
 rbt vbt VSS 130k
 xbo vbo vbo VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 rbo vbo VSS 130k
+
+* vcm_lna at the bias's level
 vcm_source cm 0 0.5
 rcm cm vcm_lna 10k
 
@@ -39,7 +41,7 @@ rsettle settle 0 1k
 
 * the low-pass filter's input: coupling capacitor onto x, x's gate and wiring, pseudo-resistor to vcm
 xcac x outl sky130_fd_pr__cap_mim_m3_1 w=29 l=30
-cx x VSS 40f
+cx x VSS 40f $ the first OTA's gate, about 1.5 % of C_ac, and 10 fF of wire
 vcm_filter vcm 0 1.1
 xpr1 x prmid prmid prmid sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpr2 vcm prmid prmid prmid sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42

@@ -20,6 +20,15 @@ xcore o0 o1 o2 o3 o4 o5 o6 o7 oref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mo mr
 xlna mo mr gp gn_lna d1 d2 ts settle outl vcm_lna vbt vbo VDD VSS lna
 xlpf outl out vcm settle vbf VDD VSS lpf
 xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias
+
+* wire loads on the LNA's ports, and its deep n-well junction
+cwgn gn_lna VSS 20f
+cwgp gp VSS 20f
+cwd1 d1 VSS 20f
+cwd2 d2 VSS 20f
+cwts ts VSS 20f
+cwout outl VSS 30f
+xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26
 .ends
 
 * the probe: voltage injection in series, current injection into the lna side

@@ -34,5 +34,13 @@ cwo7 o7 VSS 25f
 cwor oref VSS 25f
 cwvb vb VSS 80f
 cwgr gate_reset VSS 60f
-cwol outl VSS 20f
+cwgn gn VSS 20f
+cwgp gp VSS 20f
+cwd1 d1 VSS 20f
+cwd2 d2 VSS 20f
+cwts ts VSS 20f
+cwol outl VSS 50f
+
+* deep n-well of the LNA's settle switches, about 7 x 6 um on vcm_lna, to the substrate
+xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26
 .ends

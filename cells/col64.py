@@ -107,11 +107,13 @@ def top(probed=False):
              f"* vb and gate_reset run the column; select and enable line k runs k pitches from the column's end"]
     text += [f"cwo{k} o{k} VSS 25f" for k in range(SITES)]
     text += ["cwor oref VSS 25f", f"cwvb vb VSS {COLUMN_FF}f", f"cwgr gate_reset VSS {COLUMN_FF}f",
-             "cwol outl VSS 20f"]
+             f"cwgn {lna_gn} VSS 20f", "cwgp gp VSS 20f", "cwd1 d1 VSS 20f", "cwd2 d2 VSS 20f", "cwts ts VSS 20f",
+             "cwol outl VSS 50f"]
     for k in range(SITES):
         load = round(10 + k * PITCH_UM * WIRE_FF_PER_UM)
         text += [f"cwsel{k} sel{k} VSS {load}f", f"cwen{k} en{k} VSS {load}f"]
-    text += [".ends"]
+    text += ["", "* deep n-well of the LNA's settle switches, about 7 x 6 um on vcm_lna, to the substrate",
+             "xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26", ".ends"]
     return "\n".join(text) + "\n"
 
 

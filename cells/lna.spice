@@ -34,9 +34,8 @@ xrp2 vcm_lna midp midp midp sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 p
 * puts its junction across C2, which limits that path to 0.4 TOhm and distorts at ff_hot.
 xsn gn settle out vcm_lna sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xsp gp settle vcm_lna vcm_lna sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* Tie their deep n-well to vcm_lna too, not to VDD, so the well junction carries no bias and no supply.
-* Only the deep n-well's junction to the substrate remains, about 7 x 6 um.
-xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26
+* Their deep n-well is tied to vcm_lna too, not to VDD, so the well junction carries no bias and no supply.
+* Its junction to the substrate is drawn but no device in LVS, so the top cells carry it.
 
 * tail, two bias units (8 uA, 4 uA a side)
 xt1 ts vbt VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -65,12 +64,4 @@ xl2 out vbo VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=2
 * Miller capacitor (1.76 pF, loop crossover near 50 kHz) and nulling resistor (about 30 kOhm)
 xrz d1 z VSS sky130_fd_pr__res_high_po w=0.35 l=32
 xcc z out sky130_fd_pr__cap_mim_m3_1 w=30 l=29
-
-* wire loads
-cwgn gn VSS 20f
-cwgp gp VSS 20f
-cwd1 d1 VSS 20f
-cwd2 d2 VSS 20f
-cwts ts VSS 20f
-cwout out VSS 30f
 .ends

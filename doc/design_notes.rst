@@ -297,6 +297,25 @@ ss_cold, ff_hot, schematic core without wire loads) to 96.1, 94.9 and 93.4 degre
 likely lower the loop's higher poles, which matter with settle high, where the loop crosses over near 7 MHz.
 Supply rejection at tt fell from 87.2 to 86.1 dB. Every row stays met.
 
+Drawn LNA
+---------
+
+Figures in this section come from ``signoff run signoff/lna.toml`` (LVS, and ``lna_gain`` on the extracted
+LNA) and ``signoff sim signoff/apus_mux.toml model --corner tt`` (schematic).
+
+**LVS refused the LNA's schematic.** Cause: ``cells/lna.spice`` held six wire-load capacitors, which are
+ideal elements, and ``xddn``, the junction of the settle switches' deep n-well to the substrate. The drawn
+deep n-well carries that junction, but Magic's extraction returns no device for it, so netgen found one
+diode in the schematic and none in the layout. Fix: the wire loads and ``xddn`` moved unchanged to the top
+cells (``cells/apus_mux.spice`` and the ``apus_col64`` that ``cells/col64.py`` writes) and to the channel's
+copy in ``benches/loop.sp``. The estimate on outl is now one 50 fF capacitor, the filter side's 20 fF and
+the LNA output's 30 fF. The LNA then matches, and ``lna_gain`` reads 40.48 to 40.78 dB over the corners.
+
+**The model's noise error moved from -0.0053 to -0.0103 dB at tt after that move.** Cause: the
+characterisation counted the capacitance on gn from the LNA cell's own capacitors, and the 20 fF wire load
+had left the cell. Fix: it counts the top cell's capacitors on gn too, and the LNA deck takes the top cell's
+loads on gp, gn, d1, d2, ts, outl and vcm_lna, ``xddn`` included. The figure is -0.0053 dB again.
+
 Simulator
 ---------
 

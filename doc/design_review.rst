@@ -7,7 +7,7 @@ plan carries every fix. The last column names the bench or run that covers the c
 that bench does not exist yet. Rows C1 to C5 come from a later review of the plan's gate reset, scan and
 column sections, made the same way with the built channel at hand. C1 and C2 were confirmed on the channel
 with the core extracted before the gate reset was added. D1 comes from a review of the column's enables and
-the drawn blocks, and D2 and D3 from the same review.
+the drawn blocks, and D2 and D3 from the same review. L1 was found by the drawn LNA's own LVS run.
 
 .. list-table::
    :header-rows: 1
@@ -184,3 +184,9 @@ the drawn blocks, and D2 and D3 from the same review.
      - A trickle of a quarter (about 1 uA), and the decks' guard at 0.1 V.
      - ``xtalk_step`` at every corner (``xtalk_step`` row): the site's source steps by -0.3 V in a transient
        and its 1 kHz tone is fitted at the output against the selected site's gain
+   * - L1
+     - The drawn LNA fails LVS against ``cells/lna.spice``, which holds six ideal wire loads and ``xddn``,
+       a deep n-well junction that extraction returns as no device.
+     - Minor
+     - Both moved unchanged to the top cells.
+     - ``signoff/lna.toml``: DRC, LVS and ``lna_gain`` at every corner

@@ -160,9 +160,17 @@ class Bench:
         run_deck(self.folder, deck, dict(values, header=self.header, cells=self.cells_path, root=ROOT))
 
     def wire_load(self, node, name):
-        """The top cell's wire capacitors from a node to VSS, on a node of the block deck."""
-        return [f"{element.name}_{name} {name} VSS {element.model}" for element in self.top.elements
-                if element.name.startswith("c") and set(element.nodes) == {node, "vss"}]
+        """The top cell's wire capacitors and junction diodes from a node to VSS, on a node of the block deck."""
+        lines = []
+        for element in self.top.elements:
+            if set(element.nodes) != {node, "vss"}:
+                continue
+            if element.name.startswith("c"):
+                lines.append(f"{element.name}_{name} {name} VSS {element.model}")
+            elif blocks.is_kit_device(element, "diode"):
+                nodes = ["VSS" if each == "vss" else name for each in element.nodes]
+                lines.append(instance_line(f"{element.name}_{name}", nodes, element))
+        return lines
 
     def next_stage(self, node, top_node):
         """C1 of the LNA from a site output to VSS, with the top cell's wire load on that output.
@@ -357,8 +365,8 @@ def lna_stage(bench, site_level, site_resistance):
     quantities += [("v_outl", "v(outl)")]
 
     others = [n for n in range(top.sites) if n != SELECTED]
-    wire = [line for node in [f"o{n}" for n in range(top.sites)] + ["oref", "outl"]
-            for line in bench.wire_load(node, node)]
+    loaded = [f"o{n}" for n in range(top.sites)] + ["oref", "outl", "gp", "gn", "d1", "d2", "ts", "vcm_lna"]
+    wire = [line for node in loaded for line in bench.wire_load(node, node)]
     bench.run(top.decks["lna"], {
         "site_level": f"{site_level:.6g}",
         "site_resistance": f"{site_resistance:.6g}",
@@ -395,7 +403,7 @@ def lna_stage(bench, site_level, site_resistance):
     c2 = sum(values[f"c2_{element.name}"] for element in feedback)
     gate_capacitance = sum(values[f"pair_n_{element.name}_{name}"] for element in pair["n"]
                            for name in ("cgg", "cgso", "cgdo", "cgbo"))
-    gate_capacitance += sum(blocks.spice_value(element.model) for element in lna.elements
+    gate_capacitance += sum(blocks.spice_value(element.model) for element in lna.elements + bench.top.elements
                             if element.name.startswith("c") and set(element.nodes) == {"gn", "vss"})
     scale, response = bench.response(f"lna_{LNA_INJECTIONS['pseudo_p']}.dat")
     leak_p = float((1 / blocks.complex_of(response, "gp")).real[0])

@@ -13,8 +13,10 @@ def test_probed_top_splits_gn_only():
             line = line.replace(" gn d1 ", " gn_pair d1 ")
         elif line.startswith("xlna "):
             line = line.replace(" gp gn ", " gp gn_lna ")
+        elif line.startswith("cwgn "):
+            line = line.replace(" gn ", " gn_lna ")
         expected.append(line)
-    assert sum(old != new for old, new in zip(plain, expected)) == 3
+    assert sum(old != new for old, new in zip(plain, expected)) == 4
 
     probed = col64.probed().splitlines()
     start = next(k for k, line in enumerate(probed) if line.startswith(".subckt apus_col64_probed "))

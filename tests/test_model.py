@@ -557,3 +557,14 @@ def test_the_column_in_the_cores_place():
     assert sorted(element.name for element in reference) == ["xtrn", "xtrp"]
     assert len(blocks.between(column, "ox", "mr")) == 2 * 63
     assert len(blocks.connected(column, "gp")) == len(blocks.connected(column, "gn")) == 4
+
+
+def test_top_cell_loads_on_a_block_deck_node():
+    top = ngspice.parse_subcircuits(".subckt top a b VSS\ncwa a VSS 20f\ncwb b VSS 30f\ncab a b 5f\n"
+                                    "xd VSS a sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26\n.ends\n")["top"]
+    bench = object.__new__(characterise.Bench)
+    bench.top = top
+    assert bench.wire_load("a", "n") == ["cwa_n n VSS 20f",
+                                         "xd_n VSS n sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26"]
+    assert bench.wire_load("b", "b") == ["cwb_b b VSS 30f"]
+    assert bench.wire_load("c", "c") == []

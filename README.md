@@ -354,17 +354,22 @@ and `signoff run signoff/core.toml` must see LVS fail with it.
 The site, the LNA, the low-pass filter and the bias are drawn by `layout/site.tcl`, `layout/lna.tcl`,
 `layout/lpf.tcl` and `layout/bias.tcl`, which `make layout` runs beside the core's script, each device from the
 kit's generators.
-Each is clean in Magic's and KLayout's DRC and matches in netgen LVS its schematic without the estimated
-wire loads (and, for the LNA, without `xddn`, whose junction the drawn deep n-wells carry). That was shown by
-`signoff run --only drawn` on a configuration per block outside the tree. No configuration in `signoff/`
-holds these layouts yet, so every figure in this README comes from the blocks' schematics with their wire
-loads.
+Each is clean in Magic's and KLayout's DRC. The LNA matches `cells/lna.spice` in netgen LVS, and `signoff run
+signoff/lna.toml` checks both on every landing. The LNA's wire loads and the junction of its settle switches'
+deep n-well to the substrate (`xddn`), which the drawn well carries but LVS does not count as a device, sit in
+the top cells. The same run simulates the extracted LNA alone in `lna_gain`, with a copy of the core's input
+pair, bias diodes and the filter's input around it, driven through 21 kOhm. Its gain from C1's driven side to
+its output at 1 kHz is 40.48 to 40.78 dB over the corners, against the configuration's window of 38 to 42 dB.
+The site, the filter and the bias match their schematics without the estimated wire loads, shown by `signoff
+run --only drawn` on a configuration per block outside the tree. No configuration in `signoff/` simulates a
+drawn block other than the core inside the channel yet, so every other figure in this README comes from the
+blocks' schematics with their wire loads.
 
 Magic's C-only extraction counts the met4-to-met3 overlap above each MIM plate as wiring, on top of the MIM
-device, although the plate lies between the two metals. In the LNA's extraction (`signoff extract` of the
-drawn LNA, on a configuration outside the tree), gn to mo carries 485 fF of wiring beside the six C1 units,
-about 79 fF a unit or 4.3 % of C1, and z to out 77 fF beside Cc. The C1/C2 ratio holds, since C2 gains the
-same share, but the Miller capacitor reads about 4 % high in the extracted loop.
+device, although the plate lies between the two metals. In the LNA's extraction (`signoff extract
+signoff/lna.toml lna`), gn to mo carries 485 fF of wiring beside the six C1 units, about 79 fF a unit or 4.3 %
+of C1, and z to out 77 fF beside Cc. The C1/C2 ratio holds, since C2 gains the same share, but the Miller
+capacitor reads about 4 % high in the extracted loop.
 
 | block | size (um) | area (um^2) | drawn |
 |---|---|---|---|
@@ -408,7 +413,7 @@ every failure is on the pending list, and `SIGNOFF FAIL` means that something fa
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE file a cell: `site`, `core`, `lna`, `lpf`, `bias`, and the top `apus_mux`, which only connects them; `column` and the top `apus_col64`, written by `cells/col64.py` |
+| `cells/` | one SPICE file a cell: `site`, `core`, `lna`, `lpf`, `bias`, and the top `apus_mux`, which connects them with the wire loads between blocks; `column` and the top `apus_col64`, written by `cells/col64.py` |
 | `layout/` | the Magic scripts that draw the core and the four leaf blocks, the drawing procedures they share (`layout/draw.tcl`), and the script that makes their pictures |
 | `benches/` | ngspice decks, the electrode model, the controller's wrappers for the channel, regain, scan and column runs, and the scripts that turn records into figures; the column's decks are `col_*` |
 | `measure.py` | the measurements shared by the benches' scripts, the model, the datasheet's curves and the tests |
@@ -416,7 +421,7 @@ every failure is on the pending list, and `SIGNOFF FAIL` means that something fa
 | `rtl/` | the select controller `apus_ctrl` |
 | `tb/` | the controller's testbench, reference model and reset test |
 | `flow/` | the controller's OpenROAD flow: configuration, constraints and the script that runs and times it |
-| `signoff/` | the channel's configuration with the locked limits, the core's configuration, the column's configuration, and the pending list |
+| `signoff/` | the channel's configuration with the locked limits, the core's and the LNA's configurations, the column's configuration, and the pending list |
 | `tests/` | tests of the measurement, model and flow code, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its curves and their script, the design review, the design notes, the crossings, and the records of the gate reset switch's leakage attempts in `doc/reset_leakage/` |
 

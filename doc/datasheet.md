@@ -460,6 +460,6 @@ current is unchanged to five digits. The gain and the supply rejection both fall
 
 ## Limits of this data
 
-Every figure is a simulation. The core is extracted for capacitance only, and the other blocks have no
-layout yet, so their wiring is estimated in their schematics. ngspice's devices are silent in a transient,
+Every figure is a simulation. The core is extracted for capacitance only, and the other blocks are
+simulated from their schematics, with their wiring estimated there and in the top cell. ngspice's devices are silent in a transient,
 so the noise figures come from `.noise` at the operating point.
