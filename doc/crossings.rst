@@ -78,7 +78,7 @@ they simulate the core's schematic.
      - 96.2
      - 104.8
      - 96.0
-   * - bias start-up, us (``startup``)
+   * - bias reference current start-up, us (``startup``)
      - 10.4
      - 9.4
      - 10.4
@@ -187,7 +187,7 @@ same at both polarities.
      - 2.69
      - 2.59
      - 2.93
-   * - bias start-up, us (``startup``, extracted core)
+   * - bias reference current start-up, us (``startup``, extracted core)
      - 10.4
      - 9.4
      - 10.4

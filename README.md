@@ -58,7 +58,7 @@ is given, with the range over the three corners.
 | LNA phase margin with settle high | `loop` | at least 60 degrees | 93.2 degrees (ff_hot) | 93.2 to 95.8 |
 | phase margin of the bias's Vgs-over-R loop | `bias_loop` | at least 60 degrees | 89.1 degrees (ff_hot) | 89.1 to 89.7 |
 | LPF capacitors' gate voltage above threshold | `lpf` | at least 0.4 V | 0.57 V (ff_hot) | 0.57 to 0.59 |
-| bias start-up from a 10 us supply ramp | `startup` | at most 100 us | 13.8 us (ss_cold) | 11.0 to 13.8 |
+| bias reference current start-up from a 10 us supply ramp | `startup` | at most 100 us | 13.8 us (ss_cold) | 11.0 to 13.8 |
 | site gates' offset from rest after the start-up hold | `startup` | at most 10 mV | 3.45 mV (ff_hot) | 2.14 to 3.45 |
 | gate's offset 100 us after a re-request that follows a 0.3 V step, either sign | `regain` | at most 10 mV | 3.05 mV (ff_hot) | 2.13 to 3.05 |
 | gate's offset 100 us after the first make after power-up | `regain` | at most 10 mV | 3.05 mV (ff_hot) | 2.01 to 3.05 |
@@ -88,8 +88,9 @@ falls (`channel`). In the `channel` record, site 4's 1.3 kHz tone reaches the ou
 relative to the selected site's gain while site 5 is selected (`other_db`). It is fitted from 3.5 to 12 ms
 together with the selected tone, that tone's second and third harmonics, and a quadratic baseline that takes
 up the output's drift after settle, and it agrees with the `xtalk` bench's -118.5 dB at 1 kHz once scaled to
-1.3 kHz (+2.3 dB for a capacitive path). With a 1 ms supply ramp the bias is within 5 % after 628 to 790 us,
-while the ramp itself takes 1 ms (`startup`). The LNA crosses over at 45.5 to 51.0 kHz with settle low and
+1.3 kHz (+2.3 dB for a capacitive path). With a 1 ms supply ramp the bias's reference current is within 5 %
+after 628 to 790 us, while the ramp itself takes 1 ms (`startup`). The LNA crosses over at 45.5 to 51.0 kHz
+with settle low and
 at 6.7 to 8.6 MHz with settle high (`loop`). The bias's follower loop crosses over at 1.13 to 1.79 MHz with
 44 to 45 dB of gain margin (`bias_loop`). The filter alone has f0 of 9.48 to 11.86 kHz and Q of 0.704 to
 0.715 (`lpf`, with the bias cell). The distortion of a 1 kHz tone reaches 1 % at 3.35 to 4.01 mV peak at the
@@ -525,17 +526,18 @@ takes `x` far below vcm, and `x` is left 4 to 19 mV below vcm after settle. The 
 ## Select controller
 
 `apus_ctrl` (`rtl/apus_ctrl.sv`) drives the core's site selects, the sites' gate reset and the LNA's settle
-pin from a 10 MHz clock, in one of two modes. In select mode you choose each site with a request. In scan
-mode the controller visits every site in turn (see "Scan"). After reset it holds every select low and
-settle and gate_reset high, and it ignores requests for 1200 cycles (120 us), which covers the bias
-start-up. gate_reset falls with busy at the end of this hold. You request a site with a one-cycle pulse on
-`go` and the site on `addr`. The request is taken only while `busy` is low. The controller then breaks for
-one cycle with every select low and gate_reset high, makes the new select, and holds settle high for
-SETTLE cycles counted from the make. Settle and busy fall together. gate_reset falls RELEASE cycles before
-settle, so that the LNA's settle removes the charge that the gate switches inject when they open. A request
-for the site already selected gets the same break, make, gate reset and settle. Until the first request is
-served, settle stays high, gate_reset is low and no site is selected. Reset is asserted asynchronously and
-returns the controller to its state after reset at any time, also in the middle of a change or a visit.
+pin from a 10 MHz clock, in one of two modes. In select mode you choose each site with a request. In scan mode
+the controller visits every site in turn (see "Scan"). After reset it holds every select low and settle and
+gate_reset high, and it ignores requests for 1200 cycles (120 us), which covers the bias start-up but not the
+low-pass filter's (see the datasheet). gate_reset falls with busy at the end of this hold. You request a site
+with a one-cycle pulse on `go` and the site on `addr`. The request is taken only while `busy` is low. The
+controller then breaks for one cycle with every select low and gate_reset high, makes the new select, and
+holds settle high for SETTLE cycles counted from the make. Settle and busy fall together. gate_reset falls
+RELEASE cycles before settle, so that the LNA's settle removes the charge that the gate switches inject when
+they open. A request for the site already selected gets the same break, make, gate reset and settle. Until the
+first request is served, settle stays high, gate_reset is low and no site is selected. Reset is asserted
+asynchronously and returns the controller to its state after reset at any time, also in the middle of a change
+or a visit.
 
 | port | direction | function |
 |---|---|---|

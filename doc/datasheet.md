@@ -81,7 +81,7 @@ sites, LNA, low-pass filter and bias simulated from their schematics.
 | scan, shortest wait after settle for -60 dB | after a visit that ends 0.81 to 0.83 V below vcm | 200 | 260 | 310 | us | `scan` (`scan_wait_us`, printed, not judged) |
 | LNA output offset 10 us after settle falls | site change from 4 to 5 | -1.95 | -1.10 | -1.10 | mV | `channel` |
 | supply current | tt, idle, all nine sites biased | | 66.0 | | uA | `idd` |
-| bias start-up from a 10 us supply ramp | to within 5 % | 11.0 | 12.2 | 13.8 | us | `startup` |
+| bias reference current start-up from a 10 us supply ramp | to within 5 % | 11.0 | 12.2 | 13.8 | us | `startup` |
 | site gates' offset from rest after the start-up hold | largest of nine, gate_reset as driven by `apus_ctrl` | 2.14 | 2.59 | 3.45 | mV | `startup` |
 | gate offset 100 us after a re-request | after a 0.3 V electrode step, worse sign | 2.13 | 2.59 | 3.05 | mV | `regain` |
 | gate offset 100 us after the first make | mo floating before it | 2.01 | 2.56 | 3.05 | mV | `regain` |
@@ -214,16 +214,19 @@ potentials and field potentials of up to about 1 mV stay well inside this range.
 
 ## Power-up and site changes
 
-At power-up the bias starts in about 11 us at most. Hold `apus_ctrl` in reset until the supply is up. After
-reset it keeps settle high and ignores requests for 120 us, which covers the bias start-up at every corner.
-It also holds `gate_reset` high through that hold, which returns every site gate from the 0.23 to 0.27 V
-that it picks up during the supply ramp to within 3.5 mV of its rest. Then request a site with a one-cycle
-pulse on `go` while `busy` is low. The controller breaks for one cycle, makes the new select and holds settle
-for 10 us. `gate_reset` is high from the break until 2 us before settle falls, so the LNA's settle removes
-the switches' charge injection. The channel records 10 us after settle falls with an LNA offset of 1.2 to
-3.0 mV. settle alone does not clear an overload held on a site gate, but a request does: request the site
-again, and its gate is back within 3.1 mV of its rest 100 us after the make (`regain`). Without a request
-the gate relaxes only through its pseudo-resistor (see the recovery row above).
+At power-up the bias's reference current settles within 11.0 to 13.8 us, and vcm and vcm_lna settle later.
+Hold `apus_ctrl` in reset until the supply is up. After reset it keeps settle high and ignores requests for
+120 us, which covers the bias start-up at every corner. It does not cover the low-pass filter, whose
+integrating capacitors start from 0 V. After a supply ramp of 10 us or less the first record after power-up
+fails, because out is still far from its rest 10 us after settle falls, so discard it. The controller also
+holds `gate_reset` high through that hold, which returns every site gate from the 0.23 to 0.27 V that it picks
+up during the supply ramp to within 3.5 mV of its rest. Then request a site with a one-cycle pulse on `go`
+while `busy` is low. The controller breaks for one cycle, makes the new select and holds settle for 10 us.
+`gate_reset` is high from the break until 2 us before settle falls, so the LNA's settle removes the switches'
+charge injection. After a site change, the channel records 10 us after settle falls with an LNA offset of 1.2
+to 3.0 mV. settle alone does not clear an overload held on a site gate, but a request does: request the site
+again, and its gate is back within 3.1 mV of its rest 100 us after the make (`regain`). Without a request the
+gate relaxes only through its pseudo-resistor (see the recovery row above).
 
 | controller figure | value |
 |---|---|
