@@ -79,9 +79,20 @@ xcref2 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
 * dummy site for the off gates on mr, its gate on VSS, disabled on its trickle
 xsx VSS ox vb VSS VSS VDD VSS site
 
-* mux and input pair, LNA, low-pass, bias
+* mux and input pair
 xcol VDD VSS o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 o15 o16 o17 o18 o19 o20 o21 o22 o23 o24 o25 o26 o27 o28 o29 o30 o31 o32 o33 o34 o35 o36 o37 o38 o39 o40 o41 o42 o43 o44 o45 o46 o47 o48 o49 o50 o51 o52 o53 o54 o55 o56 o57 o58 o59 o60 o61 o62 o63 oref ox sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 mo mr gp gn_pair d1 d2 ts column
+
+* LNA with its deep n-well junction and wire loads, in the channel's order
+xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26 $ about 7 x 6 um
 xlna mo mr gp gn_lna d1 d2 ts settle outl vcm_lna vbt vbo VDD VSS lna
+cwgn gn_lna VSS 20f
+cwgp gp VSS 20f
+cwd1 d1 VSS 20f
+cwd2 d2 VSS 20f
+cwts ts VSS 20f
+cwout outl VSS 30f
+
+* low-pass and bias
 xlpf outl out vcm settle vbf VDD VSS lpf
 xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias
 
@@ -154,12 +165,7 @@ cwo63 o63 VSS 25f
 cwor oref VSS 25f
 cwvb vb VSS 256f
 cwgr gate_reset VSS 256f
-cwgn gn_lna VSS 20f
-cwgp gp VSS 20f
-cwd1 d1 VSS 20f
-cwd2 d2 VSS 20f
-cwts ts VSS 20f
-cwol outl VSS 50f
+cwol outl VSS 20f
 cwsel0 sel0 VSS 10f
 cwen0 en0 VSS 10f
 cwsel1 sel1 VSS 14f
@@ -288,9 +294,6 @@ cwsel62 sel62 VSS 258f
 cwen62 en62 VSS 258f
 cwsel63 sel63 VSS 262f
 cwen63 en63 VSS 262f
-
-* deep n-well of the LNA's settle switches, about 7 x 6 um on vcm_lna, to the substrate
-xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26
 .ends
 
 * The column as a user connects it: an electrode model on every site, the bath through its reference

@@ -24,7 +24,8 @@ cwgp gp VSS 20f
 cwd1 d1 VSS 20f
 cwd2 d2 VSS 20f
 cwts ts VSS 20f
-cwol outl VSS 50f
+cwout outl VSS 30f
+cwol outl VSS 20f
 
 * bias lines: one resistor-fed diode each, about 4 uA a unit at tt
 xbt vbt vbt VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58

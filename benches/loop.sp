@@ -4,6 +4,7 @@ apus-mux loop: LNA loop opened at the inverting input by a Tian probe, settle lo
 .include benches/steady.spice
 
 * The channel of apus_mux, wired here so that the probe can sit between the lna's gn and the pair's gate.
+* The LNA keeps its deep n-well junction and its port loads, in the top cell's order, but no other wire loads.
 .subckt apus_mux_probed e0 e1 e2 e3 e4 e5 e6 e7 bath sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 settle gate_reset out vcm gn_pair gn_lna VDD VSS
 xs0 e0 o0 vb VDD gate_reset VDD VSS site
 xs1 e1 o1 vb VDD gate_reset VDD VSS site
@@ -17,18 +18,16 @@ xsr gref oref vb VDD gate_reset VDD VSS site
 xcref1 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
 xcref2 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
 xcore o0 o1 o2 o3 o4 o5 o6 o7 oref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mo mr gp gn_pair d1 d2 ts VDD VSS core
+xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26
 xlna mo mr gp gn_lna d1 d2 ts settle outl vcm_lna vbt vbo VDD VSS lna
-xlpf outl out vcm settle vbf VDD VSS lpf
-xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias
-
-* wire loads on the LNA's ports, and its deep n-well junction
 cwgn gn_lna VSS 20f
 cwgp gp VSS 20f
 cwd1 d1 VSS 20f
 cwd2 d2 VSS 20f
 cwts ts VSS 20f
 cwout outl VSS 30f
-xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26
+xlpf outl out vcm settle vbf VDD VSS lpf
+xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias
 .ends
 
 * the probe: voltage injection in series, current injection into the lna side

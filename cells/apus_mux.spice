@@ -16,9 +16,22 @@ xsr gref oref vb VDD gate_reset VDD VSS site
 xcref1 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
 xcref2 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
 
-* mux and input pair, LNA, low-pass, bias
+* mux and input pair
 xcore o0 o1 o2 o3 o4 o5 o6 o7 oref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mo mr gp gn d1 d2 ts VDD VSS core
+
+* LNA with its deep n-well junction and wire loads
+* Keep xddn just ahead of xlna and the loads just after it. The diode takes draws from the mismatch run's
+* random sequence and the capacitors' order sets the solver's sums, so elsewhere they move the seeded figures.
+xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26 $ the settle switches' deep n-well, about 7 x 6 um
 xlna mo mr gp gn d1 d2 ts settle outl vcm_lna vbt vbo VDD VSS lna
+cwgn gn VSS 20f
+cwgp gp VSS 20f
+cwd1 d1 VSS 20f
+cwd2 d2 VSS 20f
+cwts ts VSS 20f
+cwout outl VSS 30f
+
+* low-pass and bias
 xlpf outl out vcm settle vbf VDD VSS lpf
 xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias
 
@@ -34,13 +47,5 @@ cwo7 o7 VSS 25f
 cwor oref VSS 25f
 cwvb vb VSS 80f
 cwgr gate_reset VSS 60f
-cwgn gn VSS 20f
-cwgp gp VSS 20f
-cwd1 d1 VSS 20f
-cwd2 d2 VSS 20f
-cwts ts VSS 20f
-cwol outl VSS 50f
-
-* deep n-well of the LNA's settle switches, about 7 x 6 um on vcm_lna, to the substrate
-xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26
+cwol outl VSS 20f
 .ends

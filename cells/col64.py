@@ -98,22 +98,25 @@ def top(probed=False):
              "xcref2 gref bath sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2", "",
              "* dummy site for the off gates on mr, its gate on VSS, disabled on its trickle",
              "xsx VSS ox vb VSS VSS VDD VSS site", "",
-             "* mux and input pair, LNA, low-pass, bias",
-             f"xcol VDD VSS {sites} oref ox {selects} mo mr gp {pair_gn} d1 d2 ts column",
+             "* mux and input pair",
+             f"xcol VDD VSS {sites} oref ox {selects} mo mr gp {pair_gn} d1 d2 ts column", "",
+             "* LNA with its deep n-well junction and wire loads, in the channel's order",
+             "xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26 $ about 7 x 6 um",
              f"xlna mo mr gp {lna_gn} d1 d2 ts settle outl vcm_lna vbt vbo VDD VSS lna",
+             f"cwgn {lna_gn} VSS 20f", "cwgp gp VSS 20f", "cwd1 d1 VSS 20f", "cwd2 d2 VSS 20f", "cwts ts VSS 20f",
+             "cwout outl VSS 30f", "",
+             "* low-pass and bias",
              "xlpf outl out vcm settle vbf VDD VSS lpf",
              "xbias vb vbt vbo vbf vcm_lna vcm VDD VSS bias", "",
              "* wire loads between blocks",
              f"* vb and gate_reset run the column; select and enable line k runs k pitches from the column's end"]
     text += [f"cwo{k} o{k} VSS 25f" for k in range(SITES)]
     text += ["cwor oref VSS 25f", f"cwvb vb VSS {COLUMN_FF}f", f"cwgr gate_reset VSS {COLUMN_FF}f",
-             f"cwgn {lna_gn} VSS 20f", "cwgp gp VSS 20f", "cwd1 d1 VSS 20f", "cwd2 d2 VSS 20f", "cwts ts VSS 20f",
-             "cwol outl VSS 50f"]
+             "cwol outl VSS 20f"]
     for k in range(SITES):
         load = round(10 + k * PITCH_UM * WIRE_FF_PER_UM)
         text += [f"cwsel{k} sel{k} VSS {load}f", f"cwen{k} en{k} VSS {load}f"]
-    text += ["", "* deep n-well of the LNA's settle switches, about 7 x 6 um on vcm_lna, to the substrate",
-             "xddn VSS vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=42 perim=26", ".ends"]
+    text += [".ends"]
     return "\n".join(text) + "\n"
 
 

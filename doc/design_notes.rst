@@ -301,17 +301,28 @@ Drawn LNA
 ---------
 
 Figures in this section come from ``signoff run signoff/lna.toml`` (LVS, and ``lna_gain`` on the extracted
-LNA) and ``signoff sim signoff/apus_mux.toml model --corner tt`` (schematic).
+LNA) and from ``signoff sim signoff/apus_mux.toml`` of the benches named, on the schematic with the core
+extracted.
 
 **LVS refused the LNA's schematic.** Cause: ``cells/lna.spice`` held six wire-load capacitors, which are
 ideal elements, and ``xddn``, the junction of the settle switches' deep n-well to the substrate. The drawn
 deep n-well carries that junction, but Magic's extraction returns no device for it, so netgen found one
 diode in the schematic and none in the layout. Fix: the wire loads and ``xddn`` moved unchanged to the top
 cells (``cells/apus_mux.spice`` and the ``apus_col64`` that ``cells/col64.py`` writes) and to the channel's
-copy in ``benches/loop.sp``. The estimate on outl is now one 50 fF capacitor, the filter side's 20 fF and
-the LNA output's 30 fF. The LNA then matches, and ``lna_gain`` reads 40.48 to 40.78 dB over the corners.
+copy in ``benches/loop.sp``. The LNA then matches, and ``lna_gain`` reads 40.48 to 40.78 dB over the corners.
 
-**The model's noise error moved from -0.0053 to -0.0103 dB at tt after that move.** Cause: the
+**Seeded figures moved with the same circuit.** With ``xddn`` and the loads at the end of the top cell,
+``scan_other`` at ff_hot went from -83.35 to -83.09 dB, the in-band ripple content at ff_hot from 0.0201 to
+0.0208 uVrms and the worst of the 20 supply rejection samples at tt from 80.17 to 81.52 dB (``signoff sim``
+of ``scan``, ``ripple`` and ``psrr`` on this tree and on the one before the move). Cause: the diode takes
+draws from the mismatch run's random sequence, so every device after it took another sample, and the
+capacitors' order sets the order of the solver's sums, to which the scan's -83 dB fit and the ripple's
+in-band content are sensitive. Fix: ``xddn`` stands just ahead of ``xlna`` and the loads just after it,
+nearest to where they stood inside the cell, with the 30 fF on outl kept apart from the top cell's 20 fF. ``scan_other`` then
+reads -83.35 dB again, the supply rejection samples 80.168 dB (80.170 before) and the 30 ``f_high`` samples
+at ss_cold 8.8477 kHz (8.8479 before).
+
+**The model's noise error moved from -0.0053 to -0.0103 dB at tt after the move.** Cause: the
 characterisation counted the capacitance on gn from the LNA cell's own capacitors, and the 20 fF wire load
 had left the cell. Fix: it counts the top cell's capacitors on gn too, and the LNA deck takes the top cell's
 loads on gp, gn, d1, d2, ts, outl and vcm_lna, ``xddn`` included. The figure is -0.0053 dB again.
