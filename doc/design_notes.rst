@@ -313,14 +313,17 @@ copy in ``benches/loop.sp``. The LNA then matches, and ``lna_gain`` reads 40.48 
 
 **Seeded figures moved with the same circuit.** With ``xddn`` and the loads at the end of the top cell,
 ``scan_other`` at ff_hot went from -83.35 to -83.09 dB, the in-band ripple content at ff_hot from 0.0201 to
-0.0208 uVrms and the worst of the 20 supply rejection samples at tt from 80.17 to 81.52 dB (``signoff sim``
-of ``scan``, ``ripple`` and ``psrr`` on this tree and on the one before the move). Cause: the diode takes
-draws from the mismatch run's random sequence, so every device after it took another sample, and the
-capacitors' order sets the order of the solver's sums, to which the scan's -83 dB fit and the ripple's
-in-band content are sensitive. Fix: ``xddn`` stands just ahead of ``xlna`` and the loads just after it,
-nearest to where they stood inside the cell, with the 30 fF on outl kept apart from the top cell's 20 fF. ``scan_other`` then
-reads -83.35 dB again, the supply rejection samples 80.168 dB (80.170 before) and the 30 ``f_high`` samples
-at ss_cold 8.8477 kHz (8.8479 before).
+0.0208 uVrms and the worst of the 20 supply rejection samples at tt from 80.17 to 81.52 dB (``signoff sim`` of
+``scan``, ``ripple`` and ``psrr`` on this tree and on the one before the move). Cause: the diode takes draws
+from the mismatch run's random sequence, so every device after it took another sample, and the capacitors'
+order sets the order of the solver's sums, to which the scan's -83 dB fit and the ripple's in-band content are
+sensitive. Fix: ``xddn`` stands just ahead of ``xlna`` and the loads just after it, nearest to where they
+stood inside the cell, with the 30 fF on outl kept apart from the top cell's 20 fF. In the whole CI run
+``scan_other`` then reads -83.35 dB again and the ripple content 0.0201 uVrms. The supply rejection samples
+range from 80.168 to 100.79 dB (80.170 to 100.72 before) and the 30 ``f_high`` samples from 8.8477 kHz at
+ss_cold to 12.115 kHz at ff_hot (8.8479 and 12.114 before), because the LNA's devices that stood ahead of
+``xddn`` in the cell (its capacitors, pseudo-resistors and settle switches) now come after it and take other
+samples.
 
 **The model's noise error moved from -0.0053 to -0.0103 dB at tt after the move.** Cause: the
 characterisation counted the capacitance on gn from the LNA cell's own capacitors, and the 20 fF wire load

@@ -51,7 +51,7 @@ is given, with the range over the three corners.
 | noise at the site gate, 300 Hz to 5 kHz | `noise` | at most 8 uVrms | 5.28 uVrms (ff_hot) | 4.74 to 5.28 |
 | noise at the site gate, 1 to 300 Hz (stretch) | `noise` | at most 12 uVrms | 6.00 uVrms (ff_hot) | 5.44 to 6.00 |
 | supply rejection at 1 kHz | `psrr` | at least 40 dB (stretch 55) | 66.8 dB (ss_cold) | 66.8 to 85.8 |
-| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 80.2 dB | 80.2 to 100.7 |
+| supply rejection, 20 mismatch samples at tt | `psrr` | at least 40 dB | 80.2 dB | 80.2 to 100.8 |
 | crosstalk from an unselected site at 1 kHz | `xtalk` | at most -60 dB | -118.7 dB (tt) | -118.8 to -118.7 |
 | supply current at tt | `idd` | at most 170 uA | 66.0 uA | |
 | LNA phase margin, lower of settle low and high | `loop` | at least 60 degrees | 93.2 degrees (ff_hot) | 93.2 to 94.8 |

@@ -72,7 +72,7 @@ sites, LNA, low-pass filter and bias simulated from their schematics.
 | noise at the electrode source, 300 Hz to 5 kHz | electrolyte included | 5.63 | 5.86 | 6.29 | uVrms | `noise` |
 | model noise minus transistor noise, 300 Hz to 5 kHz | | -0.08 | -0.005 | +0.10 | dB | `model` (tt in `signoff run`, the others with `signoff sim --corner` before the site enable) |
 | supply rejection from VDD, input-referred | 1 kHz | 66.8 | 85.8 | 85.8 | dB | `psrr` |
-| supply rejection, 20 mismatch samples | 1 kHz, tt | 80.2 | | 100.7 | dB | `psrr` |
+| supply rejection, 20 mismatch samples | 1 kHz, tt | 80.2 | | 100.8 | dB | `psrr` |
 | crosstalk from an unselected site | 1 kHz, worst of seven | -118.8 | -118.7 | -118.7 | dB | `xtalk` |
 | total harmonic distortion | 1 mV peak at 1 kHz | 0.042 | 0.042 | 0.060 | % | `linearity` (`signoff sim`, every corner) |
 | input for 1 % distortion | 1 kHz, peak at the electrode source | 3.36 | 3.98 | 4.01 | mV | `linearity` (`signoff sim`, every corner) |
