@@ -563,3 +563,26 @@ temp=70`` at ss_cold and ``--at vdd=1.62`` at ff_hot, about an hour of CPU a run
    * - content from 300 Hz to 5 kHz at the input, rising and falling edge, uVrms
      - 0.0028, 0.0029
      - 0.0110, 0.0029
+
+Drawn LNA
+---------
+
+The LNA's own bench, ``lna_gain``, was run on the extracted LNA at the two crossings of process and
+temperature with ``signoff sim signoff/lna.toml lna_gain --corner ss_cold --at temp=70`` and ``--corner
+ff_hot --at vdd=1.62``, and at tt with the supply at 1.62 and 1.98 V. It meets its row everywhere. The
+crossings with typical transistors and R and C high or low were not run for this bench, since ``signoff
+sim`` moves no resistor or capacitor corner alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - ss, 70 C, 1.62 V
+     - ff, 70 C, 1.62 V
+     - tt, 1.62 V
+     - tt, 1.98 V
+   * - LNA gain at 1 kHz, dB (``lna_gain``, extracted)
+     - 40.48
+     - 40.77
+     - 40.64
+     - 40.65
